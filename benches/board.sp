@@ -1,0 +1,64 @@
+* bpa_board application circuit
+* Coils are L with a series R for Q = 10 at 1.9 GHz, capacitors a series R for
+* Q = 50. That R is also in the DC path of every feed.
+.subckt bpa_board rfsrc rfin rfout drvl load vddpa_board vddpa vdd18_board vdd18 vdet vdetr gnd vss
+
+* package ground
+lgnd vss gnd1 0.15n
+rgnd gnd1 gnd 0.02
+
+* VDDPA: off-chip decoupling, the current sense, then the 1 nH bond
+rpas vddpa_board vpab 0.05
+cpad1 vpab cpad1n 100n
+lpad1 cpad1n cpad1r 0.4n
+rpad1 cpad1r gnd 0.03
+cpad2 vpab cpad2n 100p
+rpad2 cpad2n gnd 0.3
+vspa vpab vpaf 0
+lbpa vpaf vpa1 1n
+rbpa vpa1 vddpa 0.05
+
+* VDD18: the same
+r18s vdd18_board v18b 0.05
+c18d1 v18b c18d1n 100n
+l18d1 c18d1n c18d1r 0.4n
+r18d1 c18d1r gnd 0.03
+c18d2 v18b c18d2n 100p
+r18d2 c18d2n gnd 0.3
+vs18 v18b v18f 0
+lb18 v18f v181 1n
+rb18 v181 vdd18 0.05
+
+* input coil, 1 nH tunes out the 0.45 pF at the termination
+lin rfsrc rin1 1n
+rlin rin1 rfin 1.19
+
+* driver coil, 5.3 nH resonates 1.33 pF on DRVL
+ld vpaf ld1 5.3n
+rld ld1 drvl 6.33
+
+* output choke, 3.73 nH resonates the drain and the trap at f0
+lch vpaf lch1 3.73n
+rlch lch1 rfout 4.45
+
+* second-harmonic trap, 3 nH with 0.582 pF resonate at 3.8 GHz
+* The drain current is half-wave in both modes, and without this short
+* the second harmonic peaks the drain into the knee 0.7 dB early.
+ltr rfout ltr1 3n
+rltr ltr1 ltr2 3.58
+ctr ltr2 ctr1 0.582p
+rctr ctr1 gnd 2.88
+
+* 45 ohm L match to the 50 ohm load, with a 10 pF DC block
+cb rfout cb1 10p
+rcb cb1 cb2 0.168
+lm cb2 lm1 1.96n
+rlm lm1 lm2 2.34
+cm lm2 cm1 0.56p
+rcm cm1 gnd 2.99
+rlink lm2 load 0.01
+
+* tester load on the detector pins, 50 pF of pad, cable and input
+ctdet vdet gnd 50p
+ctdetr vdetr gnd 50p
+.ends bpa_board

@@ -1,0 +1,44 @@
+birange-pa mode edges and enable at 6 dBm drive
+.include $ROOT/top/bpa_analog.sp
+.include $ROOT/benches/board.sp
+
+* amplifier on its board
+XB rfsrc rfin rfout drvl load vpa_board vddpa v18_board vdd18 vdet vdetr 0 vss bpa_board
+XDUT rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss bpa_analog
+rload load 0 50
+
+* supplies and reference
+vpa vpa_board 0 {vdd}
+v18 v18_board 0 {vdd18}
+iiref 0 iref 10u
+rsiref iref 0 10meg
+
+* controls: MODE falls at 30 ns and rises at 210 ns, EN falls at 390 ns
+* Edges are 1 ns through 1 kohm, as from a pad driver.
+ven enp 0 pwl(0 {vdd18} 390n {vdd18} 391n 0)
+ren enp en 1k
+vmode modep 0 pwl(0 {vdd18} 30n {vdd18} 31n 0 210n 0 211n {vdd18})
+rmode modep mode 1k
+vb3 b3p 0 {vdd18}
+rb3 b3p b3 1k
+rb2 b2 0 1k
+rb1 b1 0 1k
+rb0 b0 0 1k
+cclo clo 0 5f
+cchi chi 0 5f
+
+* 6 dBm available from 50 ohm
+vsrc src 0 sin(0 1.262 1.9e9)
+rsrc src rfsrc 50
+
+.control
+set num_threads=1
+option method=gear
+save v(vss) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
+tran 10p 480n 0 10p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata modestep.dat v(vss) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
+.endc
+.end

@@ -1,0 +1,5 @@
+# birange-pa measurements
+
+from measure.series import MeasurementError
+
+__all__ = ["MeasurementError"]

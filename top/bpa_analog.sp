@@ -1,0 +1,44 @@
+* bpa_analog assembly
+.subckt bpa_analog rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss
+
+* blocks
+XDRV rfin drvl vgd vcasd ibdrv vddpa vss bpa_drv
+XOUT drvl rfout vga vgb vcas vss bpa_out
+XBIAS iref en mode b3 b2 b1 b0 vga vgb vgd vcas vcasd ibdrv vbn vbp vddpa vdd18 vss bpa_bias
+XDET rfout vbn vdet vdetr vhold vholdr vdd18 vss bpa_det
+XCMP vhold vholdr vbn vbp clo chi vdd18 vss bpa_cmp
+
+* pads
+* RF pads 150 fF, DC and logic pads 100 fF
+cprfin rfin vss 150f
+cprfout rfout vss 150f
+cpdrvl drvl vss 150f
+cpiref iref vss 100f
+cpen en vss 100f
+cpmode mode vss 100f
+cpb3 b3 vss 100f
+cpb2 b2 vss 100f
+cpb1 b1 vss 100f
+cpb0 b0 vss 100f
+cpvdet vdet vss 100f
+cpvdetr vdetr vss 100f
+
+* estimated wire loads
+* RF buses: the drain bus runs the 2.25 mm cascode, the interstage 300 um
+cwrfout rfout vss 120f
+cwdrvl drvl vss 60f
+cwrfin rfin vss 30f
+* bias and detector lines, 1 to 2 mm each at about 0.1 fF/um
+cwvga vga vss 150f
+cwvgb vgb vss 150f
+cwvgd vgd vss 100f
+cwvcas vcas vss 200f
+cwvcasd vcasd vss 100f
+cwibdrv ibdrv vss 100f
+cwvbn vbn vss 150f
+cwvbp vbp vss 150f
+cwvhold vhold vss 30f
+cwvholdr vholdr vss 30f
+cwclo clo vss 20f
+cwchi chi vss 20f
+.ends bpa_analog
