@@ -27,10 +27,10 @@ cclo clo 0 5f
 cchi chi 0 5f
 
 * input levels
-* Back-off at -3 dBm available, then full mode at -20, -16, -12, -8, -4 and 0 dBm.
+* Back-off at -3.5 dBm available, then full mode at -17, -14, -11, -8, -4 and 0 dBm.
 * The first full-mode level waits 80 ns for the mode edge and each later one 15 ns.
-venv env 0 pwl(0 0.4477 30n 0.4477 30.5n 0.0632 110n 0.0632 110.5n 0.1002 125n 0.1002 125.5n 0.1589
-+ 140n 0.1589 140.5n 0.2518 155n 0.2518 155.5n 0.3991 170n 0.3991 170.5n 0.6325 185n 0.6325)
+venv env 0 pwl(0 0.4226 30n 0.4226 30.5n 0.0892 110n 0.0892 110.5n 0.1262 125n 0.1262 125.5n 0.1782
++ 140n 0.1782 140.5n 0.2518 155n 0.2518 155.5n 0.3991 170n 0.3991 170.5n 0.6325 185n 0.6325)
 bsrc src 0 v = v(env) * sin(1.1938052e10 * time)
 rsrc src rfsrc 50
 
