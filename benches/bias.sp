@@ -12,7 +12,8 @@ vpab vddpa_bias 0 pwl(0 0 100n {vdd})
 v18b vdd18_bias 0 pwl(0 0 100n {vdd18})
 v18m vdd18_meas 0 pwl(0 0 100n {vdd18})
 iiref 0 iref pwl(0 0 100n 10u)
-rshunt iref 0 10meg
+* 1 Gohm holds the pin at zero current and takes under 1 nA of the 10 uA
+rshunt iref 0 1g
 
 * drive the logic through 1 kohm with 0.2 ns edges
 * MODE falls at 1.0 us and rises at 1.5 us, EN falls at 2.0 us
@@ -57,29 +58,47 @@ set num_threads=1
 
 * Send every meas to /dev/null, so that only the report lines become figures.
 * A failed meas still prints its error.
-save v(vga) v(vgb) v(vgd) v(vcas) v(vcasd) v(vbn) v(vbp) v(iref) v(mode) v(ibdrv) v(vdd18_bias)
-save i(vstage) i(vibdrv) i(vpab) i(v18b) i(vvbn) i(vvbp)
+* MA and MB are read from their own drain currents. A reset clears the save
+* list, so the saves follow every reset, and an empty record is an error.
 
 * step the class-A code, full mode then back-off
 echo "bias: class-A code sweep"
 foreach c 0 1 2 4 15
   alterparam code=$c
   reset
+  save i(vstage) @m.xout.xma.msky130_fd_pr__nfet_01v8[id]
   tran 2n 1.5u 0 2n
+  if length(@m.xout.xma.msky130_fd_pr__nfet_01v8[id]) < length(time)
+    echo "Error: no drain current record of MA at code $c"
+  end
   meas tran stage_full avg i(vstage) from=0.9u to=1.0u > /dev/null
-  meas tran stage_bo avg i(vstage) from=1.4u to=1.5u > /dev/null
+  meas tran ma_full avg @m.xout.xma.msky130_fd_pr__nfet_01v8[id] from=0.9u to=1.0u > /dev/null
+  meas tran ma_bo avg @m.xout.xma.msky130_fd_pr__nfet_01v8[id] from=1.4u to=1.5u > /dev/null
   set stage_full_$c = "$&stage_full"
-  set stage_bo_$c = "$&stage_bo"
-  echo "bias: code $c done"
+  set ma_full_$c = "$&ma_full"
+  set ma_bo_$c = "$&ma_bo"
+  let x = ma_full*1e3
+  echo "bias: code $c done, MA at $&x mA in full mode"
 end
 
 * step MODE and EN at the default code
 echo "bias: mode and enable steps at code 8"
 alterparam code=8
 reset
+save v(vga) v(vgb) v(vgd) v(vcas) v(vcasd) v(vbn) v(vbp) v(iref) v(mode) v(ibdrv) v(vdd18_bias)
+save i(vibdrv) i(vpab) i(v18b) i(vvbn) i(vvbp)
+save @m.xout.xma.msky130_fd_pr__nfet_01v8[id] @m.xout.xmb.msky130_fd_pr__nfet_01v8[id]
 tran 1n 2.8u 0 1n
-meas tran stage_full avg i(vstage) from=0.9u to=1.0u > /dev/null
-set stage_full_8 = "$&stage_full"
+if length(@m.xout.xma.msky130_fd_pr__nfet_01v8[id]) < length(time)
+  echo "Error: no drain current record of MA at code 8"
+end
+if length(@m.xout.xmb.msky130_fd_pr__nfet_01v8[id]) < length(time)
+  echo "Error: no drain current record of MB at code 8"
+end
+meas tran ma_full avg @m.xout.xma.msky130_fd_pr__nfet_01v8[id] from=0.9u to=1.0u > /dev/null
+meas tran mb_full avg @m.xout.xmb.msky130_fd_pr__nfet_01v8[id] from=0.9u to=1.0u > /dev/null
+meas tran mb_bo avg @m.xout.xmb.msky130_fd_pr__nfet_01v8[id] from=1.4u to=1.5u > /dev/null
+set ma_full_8 = "$&ma_full"
 meas tran v18 avg v(vdd18_bias) from=0.9u to=1.0u > /dev/null
 let half = v18/2
 
@@ -92,10 +111,10 @@ meas tran vgb_full avg v(vgb) from=0.9u to=1.0u > /dev/null
 meas tran vgb_bo avg v(vgb) from=1.4u to=1.5u > /dev/null
 meas tran vgb_full2 avg v(vgb) from=1.9u to=2.0u > /dev/null
 meas tran vgb_off avg v(vgb) from=2.4u to=2.5u > /dev/null
-meas tran ib_full avg i(vibdrv) from=0.9u to=1.0u > /dev/null
-meas tran ib_bo avg i(vibdrv) from=1.4u to=1.5u > /dev/null
-meas tran ib_full2 avg i(vibdrv) from=1.9u to=2.0u > /dev/null
-meas tran ib_off avg i(vibdrv) from=2.4u to=2.5u > /dev/null
+meas tran idrv_full avg i(vibdrv) from=0.9u to=1.0u > /dev/null
+meas tran idrv_bo avg i(vibdrv) from=1.4u to=1.5u > /dev/null
+meas tran idrv_full2 avg i(vibdrv) from=1.9u to=2.0u > /dev/null
+meas tran idrv_off avg i(vibdrv) from=2.4u to=2.5u > /dev/null
 meas tran vibdrv_off avg v(ibdrv) from=2.4u to=2.5u > /dev/null
 meas tran vgd_full avg v(vgd) from=0.9u to=1.0u > /dev/null
 meas tran vgd_bo avg v(vgd) from=1.4u to=1.5u > /dev/null
@@ -145,25 +164,24 @@ let lvl = vgb_full + 0.632*(vgb_bo - vgb_full)
 meas tran t_vgb_f when v(vgb)=$&lvl fall=1 td=$&t_fall > /dev/null
 let lvl = vgb_bo + 0.632*(vgb_full2 - vgb_bo)
 meas tran t_vgb_r when v(vgb)=$&lvl rise=1 td=$&t_rise > /dev/null
-let lvl = ib_full + 0.632*(ib_bo - ib_full)
-meas tran t_ib_f when i(vibdrv)=$&lvl fall=1 td=$&t_fall > /dev/null
-let lvl = ib_bo + 0.632*(ib_full2 - ib_bo)
-meas tran t_ib_r when i(vibdrv)=$&lvl rise=1 td=$&t_rise > /dev/null
+let lvl = idrv_full + 0.632*(idrv_bo - idrv_full)
+meas tran t_idrv_f when i(vibdrv)=$&lvl fall=1 td=$&t_fall > /dev/null
+let lvl = idrv_bo + 0.632*(idrv_full2 - idrv_bo)
+meas tran t_idrv_r when i(vibdrv)=$&lvl rise=1 td=$&t_rise > /dev/null
 
 * check that ibdrv is 90% down before vgb is 10% down
-let lvl = ib_full + 0.9*(ib_bo - ib_full)
-meas tran t_ib_90 when i(vibdrv)=$&lvl fall=1 td=$&t_fall > /dev/null
+let lvl = idrv_full + 0.9*(idrv_bo - idrv_full)
+meas tran t_idrv_90 when i(vibdrv)=$&lvl fall=1 td=$&t_fall > /dev/null
 let lvl = vgb_full + 0.1*(vgb_bo - vgb_full)
 meas tran t_vgb_10 when v(vgb)=$&lvl fall=1 td=$&t_fall > /dev/null
 
-* take MB's part from code 0, which holds 4 mA of class A
-let mb_part = $stage_full_0 - 4m
-let ia0 = ($stage_full_0 - mb_part)*1e3
-let ia1 = ($stage_full_1 - mb_part)*1e3
-let ia2 = ($stage_full_2 - mb_part)*1e3
-let ia4 = ($stage_full_4 - mb_part)*1e3
-let ia8 = ($stage_full_8 - mb_part)*1e3
-let ia15 = ($stage_full_15 - mb_part)*1e3
+* compare the measured MA steps with 1 mA a code
+let ia0 = $ma_full_0*1e3
+let ia1 = $ma_full_1*1e3
+let ia2 = $ma_full_2*1e3
+let ia4 = $ma_full_4*1e3
+let ia8 = $ma_full_8*1e3
+let ia15 = $ma_full_15*1e3
 let err = abs(ia1 - ia0 - 1)
 let e = abs(ia2 - ia0 - 2)
 let err = (err gt e)*err + (err le e)*e
@@ -184,15 +202,19 @@ echo "ia_code4_ma = $&ia4"
 echo "ia_code8_ma = $&ia8"
 echo "ia_code15_ma = $&ia15"
 echo "ia_step_err_ma = $&err"
-let x = $stage_bo_0*1e3
+let x = $ma_bo_0*1e3
 echo "ia_backoff_code0_ma = $&x"
-let x = $stage_bo_15*1e3
+let x = $ma_bo_15*1e3
 echo "ia_backoff_code15_ma = $&x"
-let x = ib_full*1e6
+let x = mb_full*1e3
+echo "ib_full_ma = $&x"
+let x = mb_bo*1e3
+echo "ib_backoff_ma = $&x"
+let x = idrv_full*1e6
 echo "ibdrv_full_ua = $&x"
-let x = ib_bo*1e6
+let x = idrv_bo*1e6
 echo "ibdrv_backoff_ua = $&x"
-let x = abs(ib_off)*1e6
+let x = abs(idrv_off)*1e6
 echo "ibdrv_off_ua = $&x"
 echo "ibdrv_off_v = $&vibdrv_off"
 echo "vga_full_v = $&vga_full"
@@ -243,15 +265,15 @@ let x = (f gt r)*f + (f le r)*r
 echo "tau_vgb_fall_ns = $&f"
 echo "tau_vgb_rise_ns = $&r"
 echo "tau_vgb_ns = $&x"
-let f = (t_ib_f - t_fall)*1e9
-let r = (t_ib_r - t_rise)*1e9
+let f = (t_idrv_f - t_fall)*1e9
+let r = (t_idrv_r - t_rise)*1e9
 let x = (f gt r)*f + (f le r)*r
 echo "tau_ibdrv_fall_ns = $&f"
 echo "tau_ibdrv_rise_ns = $&r"
 echo "tau_ibdrv_ns = $&x"
-let x = (t_vgb_10 - t_ib_90)*1e9
+let x = (t_vgb_10 - t_idrv_90)*1e9
 echo "order_margin_ns = $&x"
-let x = t_vgb_10 gt t_ib_90
+let x = t_vgb_10 gt t_idrv_90
 echo "vgb_after_ibdrv = $&x"
 let x = ibias_bo*1e3
 echo "ibias_backoff_ma = $&x"

@@ -1,11 +1,15 @@
 * bpa_board application circuit
 * Coils are L with a series R for Q = 10 at 1.9 GHz, capacitors a series R for
 * Q = 50. That R is also in the DC path of every feed.
-.subckt bpa_board rfsrc rfin rfout drvl load vddpa_board vddpa vdd18_board vdd18 vdet vdetr gnd vss
+.subckt bpa_board rfsrc rfin rfout drvl load vddpa_board vddpa vdd18_board vdd18 vdet vdetr gnd vss vsspa
++ params: kpkg=1
 
-* package ground
-lgnd vss gnd1 0.15n
+* package grounds, one bond each
+* kpkg scales every bond and package inductance for the robustness runs.
+lgnd vss gnd1 {0.15n*kpkg}
 rgnd gnd1 gnd 0.02
+lgndpa vsspa gndpa1 {0.15n*kpkg}
+rgndpa gndpa1 gnd 0.02
 
 * VDDPA: off-chip decoupling, the current sense, then the 1 nH bond
 rpas vddpa_board vpab 0.05
@@ -15,7 +19,7 @@ rpad1 cpad1r gnd 0.03
 cpad2 vpab cpad2n 100p
 rpad2 cpad2n gnd 0.3
 vspa vpab vpaf 0
-lbpa vpaf vpa1 1n
+lbpa vpaf vpa1 {1n*kpkg}
 rbpa vpa1 vddpa 0.05
 
 * VDD18: the same
@@ -26,16 +30,17 @@ r18d1 c18d1r gnd 0.03
 c18d2 v18b c18d2n 100p
 r18d2 c18d2n gnd 0.3
 vs18 v18b v18f 0
-lb18 v18f v181 1n
+lb18 v18f v181 {1n*kpkg}
 rb18 v181 vdd18 0.05
 
 * input coil, 1 nH tunes out the 0.45 pF at the termination
 lin rfsrc rin1 1n
 rlin rin1 rfin 1.19
 
-* driver coil, 5.3 nH resonates 1.33 pF on DRVL
-ld vpaf ld1 5.3n
-rld ld1 drvl 6.33
+* driver coil, 6 nH tunes DRVL a little below the band
+* Below-band tuning turns the loop phase through the grounds away from positive feedback above it.
+ld vpaf ld1 6n
+rld ld1 drvl 7.16
 
 * output choke, 3.73 nH resonates the drain and the trap at f0
 lch vpaf lch1 3.73n
@@ -49,14 +54,11 @@ rltr ltr1 ltr2 3.58
 ctr ltr2 ctr1 0.582p
 rctr ctr1 gnd 2.88
 
-* 45 ohm L match to the 50 ohm load, with a 10 pF DC block
+* output match: the choke tunes out the drain capacitance, so the drain sees the
+* 50 ohm load through a 10 pF DC block
 cb rfout cb1 10p
 rcb cb1 cb2 0.168
-lm cb2 lm1 1.96n
-rlm lm1 lm2 2.34
-cm lm2 cm1 0.56p
-rcm cm1 gnd 2.99
-rlink lm2 load 0.01
+rlink cb2 load 0.01
 
 * tester load on the detector pins, 50 pF of pad, cable and input
 ctdet vdet gnd 50p

@@ -2,7 +2,8 @@
 from bench_data import figure, run_file
 from measure import stability
 
-FULL = ("code8", "code0", "code15")
+CODES = ("code8", "code0", "code15")
+MODES = ("full", "backoff")
 BAND = (1.88e9, 1.93e9)
 
 
@@ -14,19 +15,30 @@ def least_mu(name):
 
 
 def main():
-    # Full mode over the class-A codes
-    full = {code: least_mu("full_" + code) for code in FULL}
-    for code, (network, value) in full.items():
-        figure(f"mu_full_{code}", value)
-    figure("mu_full", min(value for network, value in full.values()))
+    # Read every sweep
+    sweeps = {(package, mode, code): least_mu(f"{package}_{mode}_{code}")
+              for package in ("nominal", "robust") for mode in MODES for code in CODES}
 
-    # Back-off
-    network, value = least_mu("backoff_code8")
-    figure("mu_backoff", value)
+    # Least mu of each mode on the nominal package
+    for mode in MODES:
+        for code in CODES:
+            figure(f"mu_{mode}_{code}", sweeps["nominal", mode, code][1])
+        figure(f"mu_{mode}", min(sweeps["nominal", mode, code][1] for code in CODES))
+
+    # Least mu on the robustness package
+    for mode in MODES:
+        figure(f"mu_robust_{mode}", min(sweeps["robust", mode, code][1] for code in CODES))
+    figure("mu_robust", min(value for (package, mode, code), (network, value) in sweeps.items()
+                            if package == "robust"))
 
     # Small-signal gain in the band at the default code
-    gain = stability.least_s21_db(full["code8"][0], *BAND)
-    figure("gain_min_db", gain.value)
+    for mode in MODES:
+        network = sweeps["nominal", mode, "code8"][0]
+        least = stability.least_s21_db(network, *BAND)
+        greatest = stability.greatest_s21_db(network, *BAND)
+        suffix = "" if mode == "full" else "_backoff"
+        figure(f"gain_min{suffix}_db", least.value)
+        figure(f"gain_max{suffix}_db", greatest.value)
 
 
 if __name__ == "__main__":

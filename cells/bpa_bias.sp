@@ -2,15 +2,19 @@
 .subckt bpa_bias iref en mode b3 b2 b1 b0 vga vgb vgd vcas vcasd ibdrv vbn vbp vddpa vdd18 vss
 
 * reference input
-* two 2/2 fingers, 0.8 V on the pin at ss_cold
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* two 4/4 fingers, 0.78 V on the pin at ss_cold
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * reference sinks, 10 uA each, same device as xref
-xsink_p18 pb18 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xsink_vbp vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xsink_ppa sink_ppa_c iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xsink_cas cas_gate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xsink_casd sink_casd_c iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* L is 4 um to halve their loss to drain voltage. xsink_p18 sets the DAC's scale
+* and sits 0.3 V below the pin at ss_cold.
+xsink_p18 pb18 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsink_vbp vbp iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsink_ppa sink_ppa_c npt vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsink_cas cas_gate iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsink_casd sink_casd_c iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* one finger, 5 uA for the cascode gate
+xsink_pcas pb18_cas iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Thick cascodes with their gates on vdd18 keep these thin sinks under 1 V of drain,
 * because pbpa and casd_gate sit well above 1.8 V.
@@ -20,12 +24,47 @@ xcasc_casd casd_gate vdd18 sink_casd_c vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.
 * vbp line, 4/2 diode at 10 uA
 xvbp vbp vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vdd18 mirror, 10 uA in 5/0.5
-xp18_ref pb18 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vdd18 mirror, 10 uA in 5.2/0.5
+* The reference runs through a cascode and an always-on switch like those of the
+* legs, sized for 10 uA at the legs' density, so its drain sits at their drain
+* voltage at any corner and code. A bare diode would sit about 0.8 V lower.
+xp18_ref p18_drain pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xcasc_p18 p18_switch pb18_cas p18_drain vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_p18 pb18 vss p18_switch vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vbn line, 2/2 diode at 10 uA
-xvbn_leg vbn pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascode gate, pb18 less about 0.12 V
+* A copy of the reference diode at half current, less 38 kohm, places it so that
+* the 0.65 V from vdd18 to vga at code 15, ss_hot, leaves unit and cascode at
+* least 0.1 V above saturation each.
+xpcas_ref pcas_top pcas_top vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xpcas_r pcas_top pb18_cas vss sky130_fd_pr__res_high_po w=0.69 l=80
+
+* vbn line, 2/2 diode at 10 uA from a copy of the reference and its cascode
+xvbn_leg vbn_drain pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xcasc_vbn vbn pb18_cas vbn_drain vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PTAT reference, 10 uA at 27 C
+* A copy of IREF in pt_a against four times the width in pt_b puts n kT/q ln 4
+* across pt_r, so the current is PTAT over a res_high_po. The driver legs and the
+* cascode stacks take it, so the drvo swing (on res_high_po Rd) and the vcas offset
+* do not follow the resistor corner, and both grow at 85 C where the stage is weak.
+xpt_leg pt_drain pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xcasc_pt pt_a pb18_cas pt_drain vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt_a pt_a pt_a vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpt_b_0 ppt pt_a pt_s vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpt_b_1 ppt pt_a pt_s vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpt_b_2 ppt pt_a pt_s vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpt_b_3 ppt pt_a pt_s vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpt_r pt_s vss vss sky130_fd_pr__res_high_po w=0.69 l=9.8
+* ppt reference, the load of pt_b, built like the pb18 reference so the legs see its drain voltage
+xppt_ref ppt_drain ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xcasc_ppt ppt_switch pb18_cas ppt_drain vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_ppt ppt vss ppt_switch vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* npt, an nfet diode like xref carrying the PTAT current for the VDDPA sinks
+xnpt_leg npt_drain ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xcasc_npt npt pb18_cas npt_drain vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpt npt npt vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * logic decode, minimum devices
 xinv_en_p en_n en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,7 +98,7 @@ xnand_bit3_p2 bit3_n b3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0
 xnand_bit3_n1 bit3_n full nand_bit3_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnand_bit3_n2 nand_bit3_s b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* class-B release delay, 48 kohm and 0.25 pF
+* class-B release and driver delay, 48 kohm and 0.25 pF
 * Hold vgb for about 10 ns after full mode ends, so the driver current falls first and
 * gB never swings far below ground. The NOR lets vgb rise without delay.
 xdly_r full dly_rc vss sky130_fd_pr__res_high_po w=0.69 l=100
@@ -73,74 +112,125 @@ xnor_gb_p2 gb_off dly nor_gb_s vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=
 xnor_gb_n1 gb_off full vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor_gb_n2 gb_off dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* class-A DAC, one 11.95/0.5 unit (about 24 uA) per mA of MA
+* class-A DAC, one unit of two 5.46/0.5 devices (about 20 uA) per mA of MA
+* A unit is two separate devices close to the reference's width, because the kit
+* scales its corner shift of the threshold with the width of the whole instance.
+* Each leg here and below has a cascode on pb18_cas ahead of its switch, one 4/0.15
+* finger per 10 uA, so the mirror drains hold still while vga moves with the code.
 * Series switches get 4 um per unit.
 * base: 4 units
-xdac_base_0 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_base_1 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_base_2 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_base_3 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xsw_base vga full_n dac_base vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xdac_base_0 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_base_1 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_base_2 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_base_3 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_base_4 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_base_5 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_base_6 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_base_7 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xcasc_base sw_base pb18_cas dac_base vdd18 sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xsw_base vga full_n sw_base vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * bit0: 1 unit
-xdac_bit0_0 dac_bit0 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xsw_bit0 vga bit0_n dac_bit0 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdac_bit0_0 dac_bit0 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit0_1 dac_bit0 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xcasc_bit0 sw_bit0 pb18_cas dac_bit0 vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsw_bit0 vga bit0_n sw_bit0 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bit1: 2 units
-xdac_bit1_0 dac_bit1 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit1_1 dac_bit1 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xsw_bit1 vga bit1_n dac_bit1 vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdac_bit1_0 dac_bit1 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit1_1 dac_bit1 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit1_2 dac_bit1 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit1_3 dac_bit1 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xcasc_bit1 sw_bit1 pb18_cas dac_bit1 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsw_bit1 vga bit1_n sw_bit1 vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * bit2: 4 units
-xdac_bit2_0 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit2_1 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit2_2 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit2_3 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xsw_bit2 vga bit2_n dac_bit2 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xdac_bit2_0 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit2_1 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit2_2 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit2_3 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit2_4 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit2_5 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit2_6 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit2_7 dac_bit2 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xcasc_bit2 sw_bit2 pb18_cas dac_bit2 vdd18 sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xsw_bit2 vga bit2_n sw_bit2 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * bit3: 8 units
-xdac_bit3_0 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit3_1 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit3_2 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit3_3 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit3_4 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit3_5 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit3_6 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xdac_bit3_7 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=11.95 l=0.5 nf=1 ad=3.465 as=3.465 pd=24.48 ps=24.48
-xsw_bit3 vga bit3_n dac_bit3 vdd18 sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+xdac_bit3_0 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_1 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_2 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_3 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_4 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_5 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_6 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_7 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_8 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_9 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_10 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_11 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_12 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_13 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_14 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xdac_bit3_15 dac_bit3 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xcasc_bit3 sw_bit3 pb18_cas dac_bit3 vdd18 sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xsw_bit3 vga bit3_n sw_bit3 vdd18 sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
-* back-off class-A leg, 47 uA for 2.4 mA, retuned by its width alone
-xdac_bo dac_bo pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=26.7 l=0.5 nf=3 ad=7.743 as=7.743 pd=55.14 ps=55.14
-xsw_bo vga bo_n dac_bo vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* back-off class-A leg, 40 uA for 2.0 mA, retuned by its width alone
+* The low end of the back-off range keeps MA nearest class B at 7 dBm.
+xdac_bo dac_bo pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=22.7 l=0.5 nf=3 ad=4.388 as=4.388 pd=31.23 ps=31.23
+xcasc_bo sw_bo pb18_cas dac_bo vdd18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xsw_bo vga bo_n sw_bo vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * class-A replica
 * one 5 um finger of MA (1/48) keeps the back-off replica under 50 uA
 xrep_a rep_x vga vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode near the density of MC holds rep_x within 50 mV of X
-xrep_casc vga vcas rep_x vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+* cascode near the density of MC
+* Its gate sits 2.9% of VDDPA - vcas above vcas, which makes up the DIBL it loses
+* against MC with 2 V less drain and follows VDDPA as that DIBL does.
+xrep_casc vga vcas_rep rep_x vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xrep_div_hi vddpa vcas_rep vss sky130_fd_pr__res_high_po w=0.35 l=720
+xrep_div_lo vcas_rep vcas vss sky130_fd_pr__res_high_po w=0.35 l=20
 * Keep the vga decap at 1 pF. More slows gA, which settles through RA and CcA.
 xpd_vga vga en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_vga vga vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* class-B replica, 88 uA for 1.5 mA in MB
-xgb_leg gb_leg pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=57.8 l=0.5 nf=6 ad=16.762 as=16.762 pd=119.08 ps=119.08
-xsw_gb vgb gb_off gb_leg vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* eight 5 um fingers of MB (1/18) give vgb a 5 ns rise
-xrep_b vgb vgb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+* class-B replica, 88 uA for 0.4 mA in MB
+* A low standby current trims full-mode small-signal gain, which is stability margin.
+xgb_leg gb_leg pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=56.7 l=0.5 nf=6 ad=8.222 as=10.96 pd=58.44 ps=77.92
+xcasc_gb sw_gb pb18_cas gb_leg vdd18 sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xsw_gb vgb gb_off sw_gb vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32 fingers of 5 um, 1/4.5 of MB, keep the 88 uA leg and the fast vgb rise
+xrep_b vgb vgb vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 * weak pull-down, 20 ns release with the 1 pF decap and RB, CcB
 xpd_vgb vgb gb_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_vgb vgb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* driver current, 100 uA in full mode
-xdrv_full drv_full pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=57.8 l=0.5 nf=5 ad=16.762 as=16.762 pd=118.5 ps=118.5
-xsw_drv_full ibdrv full_n drv_full vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* back-off driver leg, 70 uA for 7 dBm at -3 dBm of drive, retuned by its width alone
-xdrv_bo drv_bo pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=40.25 l=0.5 nf=4 ad=5.84 as=8.75 pd=41.4 ps=62.1
-xsw_drv_bo ibdrv bo_n drv_bo vdd18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* driver current, 80 uA in full mode
+xdrv_full drv_full ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=48.4 l=0.5 nf=5 ad=8.422 as=8.422 pd=59.56 ps=59.56
+xcasc_drv_full sw_drv_full pb18_cas drv_full vdd18 sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xsw_drv_full ibdrv fd_n sw_drv_full vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* back-off driver leg, 45 uA, retuned by its width alone
+* It sets where the back-off output saturates, just above 7 dBm.
+xdrv_bo drv_bo ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=27.1 l=0.5 nf=4 ad=3.93 as=5.895 pd=27.87 ps=41.8
+xcasc_drv_bo sw_drv_bo pb18_cas drv_bo vdd18 sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xsw_drv_bo ibdrv bod_n sw_drv_bo vdd18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* driver leg select
+* The full-mode leg takes over only when the delayed copy of full has risen too,
+* so the drive grows after gB's bias has followed vgb up. Its release is immediate.
+xfd_p1 fd_n full vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfd_p2 fd_n dly vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfd_n1 fd_n full fd_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfd_n2 fd_s dly vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbod_p1 bod_n en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbod_p2 bod_n fd_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbod_n1 bod_n en bod_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbod_n2 bod_s fd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd_ibdrv ibdrv en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * driver gate bias, 45 uA
-xgd_leg vgd pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=2 ad=7.25 as=7.25 pd=51.16 ps=51.16
-* A Vgs multiplier on 5 um fingers gives 1.72 x Vgs, which stands for the Vgs of M1
-* plus the headroom of its sink. Retune vgd with gd_r1.
+* This leg has no cascode, because vgd reaches 1.21 V at ss_cold.
+xgd_leg vgd pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=23.7 l=0.5 nf=2 ad=3.436 as=6.873 pd=24.28 ps=48.56
+* A Vgs multiplier on 5 um fingers gives 1.94 x Vgs, which stands for the Vgs of the
+* narrow M1 plus the headroom of its sink. Retune vgd with gd_r1.
 xgd_m vgd gd_g vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xgd_r1 vgd gd_g vss sky130_fd_pr__res_high_po w=0.69 l=100
+xgd_r1 vgd gd_g vss sky130_fd_pr__res_high_po w=0.69 l=130
 xgd_r2 gd_g vss vss sky130_fd_pr__res_high_po w=0.69 l=139
 * 2 pF here, the driver holds its own vgd decap
 xc_vgd vgd vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -152,8 +242,10 @@ xppa_ref pbpa pbpa vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9
 xcas_feed cas_top pbpa vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * thick replica at 2.5 uA/um on a weak-inversion thin replica
 xcas_thick cas_top cas_top cas_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sets vcas
-xcas_r cas_mid cas_low vss sky130_fd_pr__res_high_po w=0.69 l=4.5
+* sets vcas near 2.4 V
+* X then rests near 1.3 V, so MC still passes the current peaks at 85 C without
+* pulling MA and MB into triode.
+xcas_r cas_mid cas_low vss sky130_fd_pr__res_high_po w=0.69 l=90
 xcas_thin cas_low cas_low vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 * vcas follower, 90 uA in nine units
 * The shift device matches one follower unit, so vcas equals cas_top.

@@ -18,8 +18,10 @@ XCG5 vgdl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * feed resistor, 1 kohm keeps the termination current off the bias line
 XRG vgd vgdl vss sky130_fd_pr__res_high_po w=1 l=2
 
-* gain device, 160 um keeps Vgs near 0.85 V at 5 mA
-XM1 n1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+* gain device, 60 um in strong inversion at 4 mA
+* The sink sets the large-signal current, so a narrow M1 trims small-signal gain
+* (and loop gain through the grounds) while costing little output.
+XM1 n1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * current-set source, 50 times the ibdrv reference
 * The sink fixes the driver's mean current under any drive, so the saturated
@@ -42,8 +44,9 @@ XCD1 vcasd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD2 vcasd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD3 vcasd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* drvo shunt load, 175 ohm sets the interstage Q near 2
-XRD drvo vddpa vss sky130_fd_pr__res_high_po w=5 l=1.41
+* drvo shunt load, 300 ohm
+* With the 6 nH coil this gives about 200 ohm, so the back-off swing costs 2 mA of driver current.
+XRD drvo vddpa vss sky130_fd_pr__res_high_po w=5 l=3.34
 * supply decap for the shunt's return
 XCP1 vddpa vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP2 vddpa vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

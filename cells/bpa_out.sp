@@ -22,20 +22,26 @@ XMA x ga vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=
 * class-B device, 1:3 to MA, 720 um carries the 130 mA current peak
 XMB x gb vss vss sky130_fd_pr__nfet_01v8 w=720 l=0.15 nf=144 ad=104.4 as=105.8 pd=761.8 ps=772.3
 
-* thick cascode, 2.25 mm in three 750 um devices (the model bins stop at 1 mm)
-XMC1 rfout vcas x vss sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=75 ad=110.2 as=110.2 pd=782 ps=782
-XMC2 rfout vcas x vss sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=75 ad=110.2 as=110.2 pd=782 ps=782
-XMC3 rfout vcas x vss sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=75 ad=110.2 as=110.2 pd=782 ps=782
+* cascode gate feed
+* 1.5 kohm separates the vcas follower on VSS from the decap on VSSPA, so the
+* follower does not rectify the difference between the grounds
+XRV vcas vcasf vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 
-* cascode gate decap, 18 pF holds vcas against the drain's Cgd
-XCV1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV7 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV8 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV9 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV10 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* thick cascode, 2.25 mm in three 750 um devices (the model bins stop at 1 mm)
+XMC1 rfout vcasf x vss sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=75 ad=110.2 as=110.2 pd=782 ps=782
+XMC2 rfout vcasf x vss sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=75 ad=110.2 as=110.2 pd=782 ps=782
+XMC3 rfout vcasf x vss sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=75 ad=110.2 as=110.2 pd=782 ps=782
+
+* cascode gate decap, 12.5 pF
+* A stiffer gate gives more gain above the band and less stability margin through the grounds.
+XCV1 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV2 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV3 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV4 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV5 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV6 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV7 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV8 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV9 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCV10 vcasf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends bpa_out

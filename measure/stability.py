@@ -83,12 +83,24 @@ def least_mu(network, f_low=0.1e9, f_high=6e9):
     return BandMinimum(float(values[worst]), float(network.f[inside][worst]))
 
 
-def least_s21_db(network, f_low, f_high):
-    """Least abs(S21) in dB over the band, with its frequency."""
+def s21_db(network, f_low, f_high):
+    """abs(S21) in dB over the band, with the band's frequencies."""
     inside = band(network, f_low, f_high)
     magnitude = np.abs(network.s[inside, 1, 0])
     if np.any(magnitude == 0):
         raise MeasurementError("S21 is exactly zero in the band")
-    values = 20.0 * np.log10(magnitude)
+    return 20.0 * np.log10(magnitude), network.f[inside]
+
+
+def least_s21_db(network, f_low, f_high):
+    """Least abs(S21) in dB over the band, with its frequency."""
+    values, f = s21_db(network, f_low, f_high)
     worst = int(np.argmin(values))
-    return BandMinimum(float(values[worst]), float(network.f[inside][worst]))
+    return BandMinimum(float(values[worst]), float(f[worst]))
+
+
+def greatest_s21_db(network, f_low, f_high):
+    """Greatest abs(S21) in dB over the band, with its frequency."""
+    values, f = s21_db(network, f_low, f_high)
+    peak = int(np.argmax(values))
+    return BandMinimum(float(values[peak]), float(f[peak]))

@@ -1,17 +1,25 @@
 * bpa_analog assembly
-.subckt bpa_analog rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss
+.subckt bpa_analog rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss vsspa
++ params: ksub=1
 
 * blocks
 XDRV rfin drvl vgd vcasd ibdrv vddpa vss bpa_drv
-XOUT drvl rfout vga vgb vcas vss bpa_out
+XOUT drvl rfout vga vgb vcas vsspa bpa_out
 XBIAS iref en mode b3 b2 b1 b0 vga vgb vgd vcas vcasd ibdrv vbn vbp vddpa vdd18 vss bpa_bias
 XDET rfout vbn vdet vdetr vhold vholdr vdd18 vss bpa_det
 XCMP vhold vholdr vbn vbp clo chi vdd18 vss bpa_cmp
 
+* substrate link between the grounds
+* The p-substrate joins VSS and VSSPA through about 10 ohm at 27 C. Its resistivity
+* falls by about a quarter at -20 C, hence tc1. ksub scales it for the robustness runs.
+rsub vss vsspa {10*ksub} tc1=5.32e-3
+
 * pads
+* The RFOUT pad and the drain bus are shielded to VSSPA, so their charge returns
+* through the output stage's bond and not through the driver's ground.
 * RF pads 150 fF, DC and logic pads 100 fF
 cprfin rfin vss 150f
-cprfout rfout vss 150f
+cprfout rfout vsspa 150f
 cpdrvl drvl vss 150f
 cpiref iref vss 100f
 cpen en vss 100f
@@ -25,7 +33,7 @@ cpvdetr vdetr vss 100f
 
 * estimated wire loads
 * RF buses: the drain bus runs the 2.25 mm cascode, the interstage 300 um
-cwrfout rfout vss 120f
+cwrfout rfout vsspa 120f
 cwdrvl drvl vss 60f
 cwrfin rfin vss 30f
 * bias and detector lines, 1 to 2 mm each at about 0.1 fF/um
