@@ -27,7 +27,7 @@ typical: rtl
 
 # refit the fixed detector law from a typical detector run
 law:
-	signoff sim $(CONFIG) detector --corner tt || true
+	signoff sim $(CONFIG) detector --corner tt --samples 0 || true
 	cp $(BUILD)/signoff/birange_pa.sim.detector/spec/detector/tt/detector_points.csv measure/detector_law_points.csv
 	python3 -m measure.fit_detector_law measure/detector_law_points.csv
 

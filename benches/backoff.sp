@@ -3,8 +3,8 @@ birange-pa back-off input sweep
 .include $ROOT/benches/board.sp
 
 * amplifier on its board
-XB rfsrc rfin rfout drvl load vpa_board vddpa v18_board vdd18 vdet vdetr 0 vss bpa_board
-XDUT rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss bpa_analog
+XB rfsrc rfin rfout drvl load vpa_board vddpa v18_board vdd18 vdet vdetr 0 vss vsspa bpa_board
+XDUT rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss vsspa bpa_analog
 rload load 0 50
 
 * supplies and reference
@@ -25,10 +25,11 @@ rb0 b0 0 1k
 cclo clo 0 5f
 cchi chi 0 5f
 
-* input staircase, -9 to 6 dBm available in 3 dB steps
-* The first level settles for 24 ns and each later one for 14 ns.
-venv env 0 pwl(0 0.2244 24n 0.2244 24.5n 0.3170 38n 0.3170 38.5n 0.4477 52n 0.4477 52.5n 0.6325
-+ 66n 0.6325 66.5n 0.8934 80n 0.8934 80.5n 1.2619 94n 1.2619)
+* input staircase, -8, -5, -2, 1 and 6 dBm available, 45 ns a level
+* The levels bracket 7 dBm of output at every corner and are long enough for three
+* settling windows after each step.
+venv env 0 pwl(0 0.2518 45n 0.2518 45.5n 0.3557 90n 0.3557 90.5n 0.5024 135n 0.5024 135.5n 0.7096
++ 180n 0.7096 180.5n 1.2619 225n 1.2619)
 bsrc src 0 v = v(env) * sin(1.1938052e10 * time)
 rsrc src rfsrc 50
 
@@ -36,7 +37,7 @@ rsrc src rfsrc 50
 set num_threads=1
 option method=gear
 save v(vss) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(drvl) @m.xdut.xout.xmb.msky130_fd_pr__nfet_01v8[id]
-tran 4p 94n 0 4p
+tran 6p 225n 0 6p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import rf, wrdata  # noqa: E402
+from measure import rf, settling, wrdata  # noqa: E402
+from measure.series import MeasurementError  # noqa: E402
 
 F0 = 1.9e9
 RLOAD = 50.0
@@ -13,13 +14,13 @@ RSOURCE = 50.0
 
 THIN = {
     # device: gate, drain and source nodes
-    "MA": ("v(xdut.xout.ga)", "v(xdut.xout.x)", "v(vss)"),
-    "MB": ("v(xdut.xout.gb)", "v(xdut.xout.x)", "v(vss)"),
+    "MA": ("v(xdut.xout.ga)", "v(xdut.xout.x)", "v(vsspa)"),
+    "MB": ("v(xdut.xout.gb)", "v(xdut.xout.x)", "v(vsspa)"),
     "M1": ("v(xdut.xdrv.g1)", "v(xdut.xdrv.n1)", "v(xdut.xdrv.s1)"),
     "MS": ("v(xdut.xdrv.gs)", "v(xdut.xdrv.s1)", "v(vss)"),
 }
 THICK = {
-    "MC": ("v(xdut.vcas)", "v(rfout)", "v(xdut.xout.x)"),
+    "MC": ("v(xdut.xout.vcasf)", "v(rfout)", "v(xdut.xout.x)"),
     "M2": ("v(xdut.vcasd)", "v(drvl)", "v(xdut.xdrv.n1)"),
 }
 RCHOKE = 4.45
@@ -72,6 +73,59 @@ def rf_point(data, t_start, t_stop, vdd, vdd18):
         "i18_ma": 1e3 * i_18,
         "pdc_mw": 1e3 * pdc_w,
     }
+
+
+# Records whose change still to come could not be decided
+UNDECIDED = []
+
+
+def to_come(data, t_end=None, t_begin=None, where="record", required=True):
+    """Signed change still to come of output power (dB) and VDDPA current (%) at t_end, or None.
+
+    A required record that cannot be decided is noted, and finish() fails the run once every
+    figure is out. Any other is only reported.
+    """
+    t = data["time"]
+    try:
+        return {
+            "pout": settling.amplitude_to_come_db(t, data["v(load)"], F0, t_end, t_begin),
+            "ipa": settling.mean_to_come_pct(t, data["i(v.xb.vspa)"], F0, t_end, t_begin),
+        }
+    except MeasurementError as error:
+        if required:
+            undecided(where, error)
+        else:
+            print(f"{where}: change still to come undecided: {error}", flush=True)
+        return None
+
+
+def undecided(where, error):
+    print(f"{where}: change still to come undecided: {error}", flush=True)
+    UNDECIDED.append(f"{where} ({error})")
+
+
+def finish():
+    if UNDECIDED:
+        raise MeasurementError(f"the change still to come is undecided at {'; '.join(UNDECIDED)}")
+
+
+def is_settled(change):
+    return abs(change["pout"]) <= settling.POWER_LIMIT_DB and abs(change["ipa"]) <= settling.CURRENT_LIMIT_PCT
+
+
+def to_come_figures(change, tag=""):
+    """Print the change still to come as magnitudes, which the settled limits judge, and signed."""
+    if change is None:
+        return
+    for name, unit in (("pout", "db"), ("ipa", "pct")):
+        figure(f"{name}_to_come{tag}_{unit}", abs(change[name]))
+        figure(f"{name}_to_come{tag}_signed_{unit}", change[name])
+    verdict = "settled" if is_settled(change) else "NOT settled"
+    print(
+        f"record{tag.replace('_', ' ')} {verdict}: {change['pout']:+.4f} dB and {change['ipa']:+.3f} % still to come "
+        f"(limits {settling.POWER_LIMIT_DB} dB and {settling.CURRENT_LIMIT_PCT} %)",
+        flush=True,
+    )
 
 
 def supplies():

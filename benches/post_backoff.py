@@ -1,11 +1,12 @@
 # Back-off PAE at 7 dBm output
 import numpy as np
 
-from bench_data import F0, figure, load, rf_point, supplies
-from measure import rf
+from bench_data import F0, figure, finish, load, rf_point, supplies, to_come, to_come_figures
+from measure import rf, settling
 from measure.series import MeasurementError
 
-STEP_ENDS_NS = [24, 38, 52, 66, 80, 94]
+STEP_ENDS_NS = [45, 90, 135, 180, 225]
+RAMP_NS = 0.5
 WINDOW_NS = 8
 TARGET_DBM = 7.0
 MB_ID = "@m.xdut.xout.xmb.msky130_fd_pr__nfet_01v8[id]"
@@ -30,8 +31,9 @@ def main():
 
     # Measure every level of the staircase
     rows = []
-    for end_ns in STEP_ENDS_NS:
+    for k, end_ns in enumerate(STEP_ENDS_NS):
         t_stop = min(end_ns * 1e-9, float(t[-1]))
+        t_begin = 0.0 if k == 0 else (STEP_ENDS_NS[k - 1] + RAMP_NS) * 1e-9
         t_start = t_stop - WINDOW_NS * 1e-9
         point = rf_point(data, t_start, t_stop, vdd, vdd18)
         mean = lambda name: rf.mean_over_cycles(t, data[name], F0, t_start, t_stop)
@@ -40,11 +42,21 @@ def main():
         point["bias_ma"] = 1e3 * (mean("i(v.xb.vspa)") + mean("i(v.xb.vs18)")) - point["stage_ma"] - point["driver_ma"]
         point["mb_ma"] = 1e3 * mean(MB_ID)
         point["drvo_pk_v"] = abs(rf.fundamental(t, data["v(drvl)"], F0, t_start, t_stop))
+
+        # Extrapolate what is still to come where the level holds three windows
+        point["long"] = t_stop - t_begin >= settling.WINDOW_COUNT * settling.WINDOW_CYCLES / F0
+        point["change"] = to_come(data, t_stop, t_begin, f"level {k + 1}", required=False) if point["long"] else None
+        if point["change"]:
+            settle = f"  to come {point['change']['pout']:+.4f} dB {point['change']['ipa']:+.3f} %"
+        elif point["long"]:
+            settle = "  to come undecided"
+        else:
+            settle = f"  to come not measured, level of {1e9 * (t_stop - t_begin):.1f} ns"
         rows.append(point)
         print(
             f"level: pin {point['pin_dbm']:6.2f} dBm  pout {point['pout_dbm']:6.2f} dBm  pae {point['pae_pct']:5.2f} %"
             f"  stage {point['stage_ma']:5.2f} mA  driver {point['driver_ma']:4.2f} mA  bias {point['bias_ma']:4.2f} mA"
-            f"  MB {point['mb_ma']:5.2f} mA  drvo {point['drvo_pk_v']:.3f} V",
+            f"  MB {point['mb_ma']:5.2f} mA  drvo {point['drvo_pk_v']:.3f} V{settle}",
             flush=True,
         )
 
@@ -62,6 +74,26 @@ def main():
     # Report the saturated back-off level
     figure("pout_6dbm_dbm", rows[-1]["pout_dbm"])
     figure("drvo_6dbm_v", rows[-1]["drvo_pk_v"])
+
+    # Report the change still to come at 6 dBm and around 7 dBm
+    if not rows[-1]["long"]:
+        raise MeasurementError("the 6 dBm level is shorter than three settling windows; lengthen the record")
+    above = next(k for k in range(1, len(rows)) if pout[k - 1] <= TARGET_DBM <= pout[k])
+    bracket = rows[above - 1:above + 1]
+
+    # Require a decision where a figure is read
+    for k in (above - 1, above, len(rows) - 1):
+        if rows[k]["long"] and rows[k]["change"] is None:
+            rows[k]["change"] = to_come(data, min(STEP_ENDS_NS[k] * 1e-9, float(t[-1])),
+                                        0.0 if k == 0 else (STEP_ENDS_NS[k - 1] + RAMP_NS) * 1e-9, f"level {k + 1}")
+    to_come_figures(rows[-1]["change"], "_6dbm")
+    if all(row["change"] for row in bracket):
+        changes = [row["change"] for row in bracket]
+        to_come_figures({name: max((change[name] for change in changes), key=abs) for name in ("pout", "ipa")}, "_7dbm")
+    elif not all(row["long"] for row in bracket):
+        print(f"change still to come at 7 dBm not measured: level {above} or {above + 1}, which bracket it, "
+              "is shorter than three settling windows", flush=True)
+    finish()
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 # Full-mode output power, PAE and oxide stress
-from bench_data import F0, RCHOKE, THICK, THIN, figure, load, rf_point, settled_window, supplies, worst_stress
+from bench_data import (F0, RCHOKE, THICK, THIN, figure, finish, load, rf_point, settled_window, supplies, to_come,
+                        to_come_figures, worst_stress)
 from measure import rf
 
 def main():
@@ -19,6 +20,9 @@ def main():
     figure("pin_avail_dbm", point["pin_dbm"])
     figure("ipa_ma", point["ipa_ma"])
     figure("i18_ma", point["i18_ma"])
+
+    # Report the change still to come
+    to_come_figures(to_come(data))
 
     # Gate-oxide stress
     thin = worst_stress(data, THIN, window)
@@ -46,6 +50,7 @@ def main():
     figure("vdrain_min_v", float(data["v(rfout)"][window].min()))
     i_choke = rf.mean_over_cycles(t, data["i(l.xb.lch)"], F0, t_start, t_stop)
     figure("choke_drop_v", i_choke * RCHOKE)
+    finish()
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # Self-test result with the readings behind it
 import numpy as np
 
-from bench_data import figure, load
+from bench_data import figure, finish, load, to_come, to_come_figures
 from measure import detector
 from measure.series import MeasurementError
 
@@ -29,7 +29,8 @@ def at(t, x, instant):
 def main():
     names = ["v(en)", "v(mode)", "v(clo)", "v(chi)", "v(pass)", "v(result2)", "v(result1)", "v(result0)",
              "v(xdut.vhold)", "v(xdut.vholdr)", "v(xdut.vcas)", "v(xdut.vcasd)",
-             "v(xdut.xcmp.lo_a)", "v(xdut.xcmp.lo_b)", "v(xdut.xcmp.hi_a)", "v(xdut.xcmp.hi_b)"]
+             "v(xdut.xcmp.lo_a)", "v(xdut.xcmp.lo_b)", "v(xdut.xcmp.hi_a)", "v(xdut.xcmp.hi_b)",
+             "v(load)", "i(v.xb.vspa)"]
     data = load("top.dat", names)
     t = data["time"]
 
@@ -63,6 +64,11 @@ def main():
             settle = t[inside][change[-1] + 1] - start if change.size else 0.0
             figure(f"{output}_settle_{step}_ns", 1e9 * settle)
 
+    # Report the change still to come at the sample instants with drive
+    for step in ("backoff", "full"):
+        start, end = steps[step]
+        to_come_figures(to_come(data, end - 1e-9, start, f"the {step} step"), f"_{step}")
+
     # Report the threshold resistors' drops
     # The trip point is 1.23 (low) and 1.27 (high) times the drop through the input
     # follower's body effect, and the cmp bench gives it in dBm.
@@ -70,6 +76,7 @@ def main():
     for name, (a, b) in {"lo": ("lo_a", "lo_b"), "hi": ("hi_a", "hi_b")}.items():
         drop = at(t, data[f"v(xdut.xcmp.{a})"] - data[f"v(xdut.xcmp.{b})"], sample)
         figure(f"threshold_{name}_drop_mv", 1e3 * drop)
+    finish()
 
 
 if __name__ == "__main__":

@@ -3,8 +3,8 @@ birange-pa full-mode output power at 6 dBm available input
 .include $ROOT/benches/board.sp
 
 * amplifier on its board
-XB rfsrc rfin rfout drvl load vpa_board vddpa v18_board vdd18 vdet vdetr 0 vss bpa_board
-XDUT rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss bpa_analog
+XB rfsrc rfin rfout drvl load vpa_board vddpa v18_board vdd18 vdet vdetr 0 vss vsspa bpa_board
+XDUT rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss vsspa bpa_analog
 rload load 0 50
 
 * supplies and reference
@@ -35,11 +35,11 @@ rsrc src rfsrc 50
 .control
 set num_threads=1
 option method=gear
-save v(vss) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(rfout) v(drvl) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.vga) v(xdut.vgb) v(xdut.vcas) v(xdut.vcasd) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
-tran 4p 40n 0 4p
+save v(vss) v(vsspa) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(rfout) v(drvl) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.vga) v(xdut.vgb) v(xdut.vcas) v(xdut.xout.vcasf) v(xdut.vcasd) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
+tran 6p 120n 0 6p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pout.dat v(vss) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(rfout) v(drvl) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.vga) v(xdut.vgb) v(xdut.vcas) v(xdut.vcasd) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
+wrdata pout.dat v(vss) v(vsspa) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(rfout) v(drvl) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.vga) v(xdut.vgb) v(xdut.vcas) v(xdut.xout.vcasf) v(xdut.vcasd) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
 .endc
 .end

@@ -4,8 +4,8 @@ birange-pa whole IP self-test with the sequencer RTL
 .include $ROOT/benches/seq_cosim.sp
 
 * amplifier and sequencer on the board
-XB rfsrc rfin rfout drvl load vpa_board vddpa v18_board vdd18 vdet vdetr 0 vss bpa_board
-XDUT rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss bpa_analog
+XB rfsrc rfin rfout drvl load vpa_board vddpa v18_board vdd18 vdet vdetr 0 vss vsspa bpa_board
+XDUT rfin rfout drvl iref en mode b3 b2 b1 b0 vdet vdetr clo chi vddpa vdd18 vss vsspa bpa_analog
 XSEQ clk test en_pin mode_pin clo chi en mode pass result2 result1 result0 vdd18 vss bpa_seq_cosim
 rload load 0 50
 
@@ -45,11 +45,11 @@ rsrc src rfsrc 50
 set num_threads=1
 * Loosen the step control to keep the 1.6 us record inside its run budget.
 option method=gear reltol=3e-3 trtol=20
-save v(load) v(en) v(mode) v(clo) v(chi) v(pass) v(result2) v(result1) v(result0) v(xdut.vhold) v(xdut.vholdr) v(xdut.vcas) v(xdut.vcasd) v(xdut.xcmp.lo_a) v(xdut.xcmp.lo_b) v(xdut.xcmp.hi_a) v(xdut.xcmp.hi_b)
+save v(load) v(en) v(mode) v(clo) v(chi) v(pass) v(result2) v(result1) v(result0) v(xdut.vhold) v(xdut.vholdr) v(xdut.vcas) v(xdut.vcasd) v(xdut.xcmp.lo_a) v(xdut.xcmp.lo_b) v(xdut.xcmp.hi_a) v(xdut.xcmp.hi_b) i(v.xb.vspa)
 tran 25p 1.65u 0 25p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata top.dat v(load) v(en) v(mode) v(clo) v(chi) v(pass) v(result2) v(result1) v(result0) v(xdut.vhold) v(xdut.vholdr) v(xdut.vcas) v(xdut.vcasd) v(xdut.xcmp.lo_a) v(xdut.xcmp.lo_b) v(xdut.xcmp.hi_a) v(xdut.xcmp.hi_b)
+wrdata top.dat v(load) v(en) v(mode) v(clo) v(chi) v(pass) v(result2) v(result1) v(result0) v(xdut.vhold) v(xdut.vholdr) v(xdut.vcas) v(xdut.vcasd) v(xdut.xcmp.lo_a) v(xdut.xcmp.lo_b) v(xdut.xcmp.hi_a) v(xdut.xcmp.hi_b) i(v.xb.vspa)
 .endc
 .end

@@ -1,7 +1,9 @@
 # Design notes
 
-Each note is a failure met while the first cut was built at tt, with its cause and the fix.
-Figures come from schematic runs at tt unless a note says otherwise.
+Each note is a failure met while the circuit was built, with its cause and the fix. Figures come
+from schematic runs made with `signoff sim signoff/birange_pa.toml BENCH --corner CORNER`, or
+from copies of such a run with one element changed where a note says so, at tt unless a note
+gives the corner.
 
 ## Output stage and board
 
@@ -24,7 +26,9 @@ Figures come from schematic runs at tt unless a note says otherwise.
 
 ## Stability
 
-mu is under 1.0 at tt in full mode (0.39 at code 15, 0.45 at code 8 near 2.2 GHz) and just
+### First cut, one package ground
+
+mu was under 1.0 at tt in full mode (0.39 at code 15, 0.45 at code 8 near 2.2 GHz) and just
 under it in back-off (0.998). The cause is the 0.15 nH package ground that the driver and the
 output stage share. The output current bounces VSS, the bounce subtracts from the 50 ohm
 source at the driver's input, and the loop gain peaks just above the band. With the ground
@@ -37,8 +41,67 @@ sources:
    output and cut back-off PAE to 4.5%, because the current-set driver cannot drive the extra load.
 
 A series resistor in the cascode gate made mu worse, and a shunt resistor on the drain, a change of
-the input coil and a damped VDDPA decap had no useful effect. The rows mu_full and mu_backoff stay
-open in signoff/pending.
+the input coil and a damped VDDPA decap had no useful effect.
+
+### Split grounds
+
+- **The split alone left ss_cold at 0.943.** With VSSPA, the pad and drain bus on VSSPA and the
+  10 ohm substrate link, tt, ss_hot and ff_cold reached the 0.1 GHz floor of about 1.026, but
+  ss_cold (7.5 ohm link, highest gain) read 0.943 at code 15, 2.19 GHz. Runs with the link open,
+  or with either bond set to zero, were stable, and so was a driver whose termination decap and
+  source bypass both returned to the board instead of VSS. The loop is the output current in the
+  VSSPA bond, coupled through the link into VSS, where the driver's input sees it against the
+  board-referenced source.
+- **Lower small-signal gain, at no cost in large-signal drive.** The driver's current sink sets
+  its large-signal current, so M1 went from 160 to 60 um, which trims small-signal gain and loop
+  gain while the saturated drvo swing stays. The vgd multiplier was raised to 1.94 Vgs to keep
+  the sink's headroom with the narrower M1. MB's standby current went from 1.5 to 0.4 mA, which
+  took 1 dB of full-mode gain off at ss_cold without touching back-off. The gain in the band is
+  now 19.1 to 21.2 dB over the corners.
+- **The interstage tuned just below the band.** With DRVL tuned at 1.79 GHz (6 nH) the least mu
+  at ss_cold rose from 1.001 to 1.037 in the band, at the same gain, because the phase of the
+  loop through the grounds turns away from positive feedback above the band.
+- **A smaller cascode decap helps mu and costs power.** 18 pF gave 1.007 in the band at ss_cold,
+  9 pF 1.093, 3.6 pF 1.151 (robustness run 0.97), but the full-mode output at ss_hot fell by
+  1 dB at 4.5 pF. The decap is 12.5 pF.
+
+### Robustness row
+
+With every bond and package inductance raised by half and the link halved (3.75 ohm at -20 C),
+the least mu stays under 1.0 at ss_cold and ff_cold. The loop gain is about half the bond
+reactance squared over the link, times the amplifier's transconductance, so it grows fourfold
+from the nominal package while the gain that the rows need stays. Three recorded attempts,
+all at ss_cold in full mode at code 15:
+
+1. Gain reduction (M1 at 40 to 80 um, drvo shunt at 60 to 300 ohm, MB standby current): 0.58 at
+   25 dB of gain, 0.85 at 18.5 dB, 0.92 at 14.8 dB, where full-mode output and back-off PAE are
+   lost.
+2. Interstage tuning below the band (6 and 6.8 nH): 0.75 and 0.79.
+3. A softer cascode gate (3.6 pF of decap): 0.97, with about 1.5 dB less full-mode output at
+   ss_hot.
+
+Moving the driver's termination decap or source bypass to VSSPA made it worse. The row
+mu_robust stays in signoff/pending with its best figure at the chosen design.
+
+## Output power at the corners
+
+- **The cascode, not the drain, ran out at 85 C.** At ss_hot X fell to 0.08 V at the current
+  peaks, so MA and MB went into triode while the drain still had 1.1 V of room. Raising vcas
+  from 1.6 to about 2.05 V (X near 0.94 V) gave 17.44 dBm and 32.9% at ss_hot instead of 15.2 dBm,
+  and the worst thin-oxide stress fell, because it is MA's Vgd with the gate high and X low.
+- **Output power followed the resistor corner.** At the crossing of ss, 85 C and low resistors
+  the output was 16.35 dBm, and at ff, 85 C, 3.0 V and low resistors 15.43 dBm, because the drvo
+  swing is the driver current times the res_high_po shunt, and the vcas offset is a current times
+  a res_high_po. The driver legs and the VDDPA cascode stacks now take a PTAT current over a
+  res_high_po, made from IREF by two devices at a density ratio of 4. The same crossings give
+  17.75 and 17.08 dBm.
+- **The L match cost more than it gave.** The 45 ohm L match lost about 0.2 dB in its Q = 10
+  coil and raised the back-off stage current. The choke now tunes the drain into the 50 ohm
+  load directly, which gave 0.4 points of back-off PAE at ff_cold.
+- **MB's Vgd reached 1.89 V at the back-off to full edge** (ss_cold). The driver current rose
+  within 5 ns while gB's bias followed vgb through RB with about 20 ns. A smaller RB fixed it but
+  loaded drvo (0.8 points of back-off PAE). The full-mode driver leg now switches on only after
+  the delayed copy of full has risen, and off at once, which gives 1.59 V at that edge.
 
 ## Bias network
 
@@ -56,8 +119,24 @@ open in signoff/pending.
 - **A '>' in an ngspice let redirects output** and silently broke a max(). The bias bench uses gt
   and le.
 - **The back-off output missed 7 dBm.** With 40 uA of ibdrv the driver gave 0.31 V on drvo and
-  the output stopped at 4 dBm. The back-off leg is now 70 uA, which gives 7 dBm at -3.6 dBm of
-  drive and 9.8 dBm at 6 dBm.
+  the output stopped at 4 dBm. In the first cut the back-off leg became 70 uA. With the 300 ohm
+  shunt it is 45 uA at 27 C, and the driver draws about 2.2 mA in back-off.
+- **The DAC gain was 4% low at ss_cold.** The unit drains, held by the series switches, sat
+  0.55 V below vdd18 while the reference diode sat at 1.21 V, and the switches entered triode at
+  high codes. Every switched leg now has a cascode, and the reference has the same cascode and an
+  always-on switch. The reference and sinks went to L = 4 um, which cut the sink's loss to drain
+  voltage from 1.6% to 1.0% at ss_cold.
+- **The corner threshold shift scales with an instance's total width**, so a two-finger unit
+  drifted against a one-finger reference. The units are separate devices near the reference's
+  width.
+- **The replica cascode lost DIBL against MC.** Its gate sits 2.9% of VDDPA - vcas above vcas.
+  With vcas near 2.05 V it runs close to triode, and the steps stay within 0.34 mA of 1 mA a
+  code. A plain diode replica gave 1.2 mA of error at ff_cold, because its drain follows vga and
+  not X.
+- **`reset` clears the save list**, so device currents saved before it read as zeros with no
+  error. The bias bench saves after each reset and checks the record length.
+- **A 10 Mohm shunt on IREF took 0.76% of the reference.** The benches that read the DAC use
+  1 Gohm.
 
 ## Detector and comparator
 
