@@ -1,12 +1,13 @@
 # birange-pa build targets
 
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 BUILD    := build
 CONFIG   := signoff/birange_pa.toml
 BENCHES  := pout backoff stab modestep detector iq bias cmp top
 JOBS     ?= $(shell nproc)
 
-.PHONY: rtl test typical law check
+.PHONY: rtl test typical law layout check
 
 rtl: $(BUILD)/rtl/bpa_seq.vvp
 
@@ -31,8 +32,12 @@ law:
 	cp $(BUILD)/signoff/birange_pa.sim.detector/spec/detector/tt/detector_points.csv measure/detector_law_points.csv
 	python3 -m measure.fit_detector_law measure/detector_law_points.csv
 
+# GDS of the drawn blocks
+layout:
+	$(PYTHON_EXE) layout/bpa_layout.py
+
 # what CI runs
-check: rtl test
+check: rtl test layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

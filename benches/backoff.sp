@@ -40,7 +40,7 @@ save v(vss) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(dr
 tran 6p 225n 0 6p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata backoff.dat v(vss) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(drvl) @m.xdut.xout.xmb.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -41,7 +41,7 @@ set num_threads=1
 option method=gear
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(load) v(src) v(xdut.vhold) v(xdut.vholdr) i(v.xb.vspa)
 tran 10p 180n 0 10p
 wrdata detector_full.dat v(load) v(src) v(xdut.vhold) v(xdut.vholdr) i(v.xb.vspa)

@@ -38,7 +38,7 @@ save v(vss) v(vsspa) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xd
 tran 10p 480n 0 10p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata modestep.dat v(vss) v(vsspa) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
 .endc
 .end

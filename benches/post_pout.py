@@ -45,6 +45,11 @@ def main():
     vgb_mean = rf.mean_over_cycles(t, data["v(xdut.vgb)"], F0, t_start, t_stop)
     figure("gb_shift_mv", 1e3 * (gb_mean - vgb_mean))
 
+    # Cascode gate shift under drive
+    # The record starts from the operating point with no drive, so its first value is the idle level.
+    vcas = data["v(xdut.xout.vcasf)"]
+    figure("vcas_shift_mv", 1e3 * (rf.mean_over_cycles(t, vcas, F0, t_start, t_stop) - float(vcas[0])))
+
     # Drain line-up
     figure("vdrain_dc_v", rf.mean_over_cycles(t, data["v(rfout)"], F0, t_start, t_stop))
     figure("vdrain_min_v", float(data["v(rfout)"][window].min()))

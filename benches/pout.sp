@@ -39,7 +39,7 @@ save v(vss) v(vsspa) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.
 tran 6p 120n 0 6p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata pout.dat v(vss) v(vsspa) v(load) v(src) i(v.xb.vspa) i(v.xb.vs18) i(l.xb.ld) i(l.xb.lch) v(rfout) v(drvl) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.vga) v(xdut.vgb) v(xdut.vcas) v(xdut.xout.vcasf) v(xdut.vcasd) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs)
 .endc
 .end

@@ -49,7 +49,7 @@ save v(load) v(en) v(mode) v(clo) v(chi) v(pass) v(result2) v(result1) v(result0
 tran 25p 1.65u 0 25p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata top.dat v(load) v(en) v(mode) v(clo) v(chi) v(pass) v(result2) v(result1) v(result0) v(xdut.vhold) v(xdut.vholdr) v(xdut.vcas) v(xdut.vcasd) v(xdut.xcmp.lo_a) v(xdut.xcmp.lo_b) v(xdut.xcmp.hi_a) v(xdut.xcmp.hi_b) i(v.xb.vspa)
 .endc
 .end

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
-requirements and the plan. A second reading of the plan added cases S1 to S4. Each row gives
+requirements and the plan. A second reading of the plan added cases S1 to S4. R10 to R12 came
+from the first whole circuit at tt, R13 to R17 from a review of the ground split, and R18 from
+the first records at the corners. Each row gives
 the failing case, its severity, the fix taken and the run that covers it.
 
 .. list-table::
@@ -95,3 +97,59 @@ the failing case, its severity, the fix taken and the run that covers it.
      - medium
      - The bias bench sweeps codes 0, 1, 2, 4, 8 and 15, and stab runs codes 0, 8 and 15.
      - row dac_steps, and mu_full as the least of the three codes.
+   * - R10
+     - The output current returned through the driver's ground bond, so mu was 0.39 at tt in
+       full mode.
+     - high
+     - VSSPA pin with its own 0.15 nH bond for bpa_out, the RFOUT pad and drain bus shielded to
+       it, a 10 ohm substrate link between the grounds in the assembly.
+     - stab at every corner, codes 0, 8 and 15 in both modes (mu_full, mu_backoff). The
+       robustness row mu_robust misses (0.77 at ss_cold) and stays pending.
+   * - R11
+     - 25 dB of small-signal gain left no stability margin.
+     - high
+     - M1 narrowed to 60 um (the sink sets the large-signal current), MB standby at 0.4 mA, a
+       300 ohm drvo shunt with a 6 nH coil tuned below the band. Band gain 19.1 dB at ss_hot,
+       21.0 at ff_cold and 21.2 at ss_cold.
+     - stab prints gain_min_db and gain_max_db in both modes beside every mu figure.
+   * - R12
+     - The pout record was still rising at its end.
+     - medium
+     - The change still to come is extrapolated from three windows of 10 whole cycles. pout runs
+       120 ns, the back-off levels 45 ns each.
+     - rows pout_settled, pout_current_settled, backoff_settled and backoff_current_settled;
+       detector_settled misses and stays pending. tests/test_settling.py.
+   * - R13
+     - Extraction would short the grounds, and the link is lower when cold.
+     - high
+     - bpa_out is to be drawn inside the substrate-cut marker. The link has tc1 = 5.32e-3, about
+       7.5 ohm at -20 C.
+     - stab at ss_cold and ff_cold, and mu_robust. The layout is not drawn yet.
+   * - R14
+     - A slope over part of a cycle called a moving record settled.
+     - medium
+     - Windows of exactly 10 cycles, three of them, and a limit on the extrapolated change.
+     - tests/test_settling.py, with approaches in both directions and a record too short.
+   * - R15
+     - A divider on VSSPA would read the bond's bounce.
+     - medium
+     - The divider stays on VSS with the follower.
+     - detector at every corner with 16 samples, and stab.
+   * - R16
+     - The vcas follower on VSS rectifies the difference between the grounds.
+     - medium
+     - 1.5 kohm of res_high_po between the follower and MC's decap on VSSPA.
+     - pout prints vcas_shift_mv beside vox_thin_v.
+   * - R17
+     - An ESD event between the grounds crosses thin oxides.
+     - medium
+     - None in the core. VSS and VSSPA are joined on the board, and the pad ring clamps them.
+     - Not covered by a bench. The datasheet states the rule.
+   * - R18
+     - The detector bench did not span 7 to 17 dBm at the corners.
+     - high
+     - Full-mode levels at -22, -14, -6 and 6 dBm and back-off levels at -12, -4 and 6 dBm,
+       judged at the levels inside 7 to 17 dBm and interpolated at the ends, and the post fails
+       when a run's levels miss the range.
+     - detector prints pout_judged_low_dbm and pout_judged_high_dbm.
+       tests/test_detector_range.py.

@@ -1,0 +1,1001 @@
+# birange-pa drawn core
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "hvi": (75, 20), "hvntm": (125, 20), "npc": (95, 20), "rpm": (86, 20),
+    "polyres": (66, 13), "capm": (89, 44), "subcut": (81, 53),
+}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, cut spacing and the metal margin around a cut array
+CUTS = {
+    "licon": (0.17, 0.17, 0.08),
+    "mcon": (0.17, 0.19, 0.06),
+    "via": (0.15, 0.17, 0.085),
+    "via2": (0.2, 0.2, 0.085),
+    "via3": (0.2, 0.2, 0.09),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    index = layout.layer(*LAYERS[layer])
+    cell.shapes(index).insert(db.Box(nm(snap(x1)), nm(snap(y1)), nm(snap(x2)), nm(snap(y2))))
+
+
+def label(cell, layer, text, x1, y1, x2, y2):
+    pin = layout.layer(*PINS[layer])
+    cell.shapes(pin).insert(db.Box(nm(snap(x1)), nm(snap(y1)), nm(snap(x2)), nm(snap(y2))))
+    for purpose in (PINS, TEXTS):
+        index = layout.layer(*purpose[layer])
+        where = db.Trans(nm(snap((x1 + x2) / 2)), nm(snap((y1 + y2) / 2)))
+        cell.shapes(index).insert(db.Text(text, where))
+
+
+def cut_positions(low, high, size, space):
+    """Cut origins along one axis, centred in [low, high] on the 5 nm grid."""
+    low, high, size, space = nm(snap(low)), nm(snap(high)), nm(size), nm(space)
+    count = (high - low - size) // (size + space) + 1
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) // 10 * 5
+    return [(start + i * (size + space)) / 1000 for i in range(count)]
+
+
+def cuts(cell, layer, x1, y1, x2, y2, pitch=None):
+    size, space, _ = CUTS[layer]
+    if pitch:
+        space = pitch - size
+    for x in cut_positions(x1, x2, size, space):
+        for y in cut_positions(y1, y2, size, space):
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def stack(cell, x1, y1, x2, y2, low, high, pitch=None):
+    """Metal on every layer from low to high over one rectangle, with cut arrays between."""
+    first, last = METALS.index(low), METALS.index(high)
+    for metal in METALS[first:last + 1]:
+        box(cell, metal, x1, y1, x2, y2)
+    for metal in METALS[first:last]:
+        cut = CUT_ABOVE[metal]
+        margin = CUTS[cut][2]
+        cuts(cell, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, pitch)
+
+
+# transistors
+
+def mos(cell, x, y, w, l, sides, thick=False, pmos=False, sd=0.36, gap=0.35, bar=0.37, marks=True, shared=""):
+    """A row of vertical fingers, with diffusion from (x, y) and width w.
+
+    sides gives each finger's gate connection: "b" to the bar below, "t" to the bar
+    above, "bt" to both, and "d" for a dummy whose gate goes to the outer diffusion.
+    Every source and drain strip gets licon, li, mcon and met1 over the whole width.
+    """
+    nf = len(sides)
+    pitch = l + sd
+    length = nf * l + (nf + 1) * sd
+    box(cell, "diff", x, y, x + length, y + w)
+    implant = "psdm" if pmos else "nsdm"
+    box(cell, implant, x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    strips = []
+    for i in range(nf + 1):
+        centre = x + i * pitch + sd / 2
+        strips.append(centre)
+        cuts(cell, "licon", centre - 0.085, y + 0.1, centre + 0.085, y + w - 0.1)
+        box(cell, "li", centre - 0.085, y + 0.02, centre + 0.085, y + w - 0.02)
+        cuts(cell, "mcon", centre - 0.085, y + 0.08, centre + 0.085, y + w - 0.08)
+        box(cell, "met1", centre - 0.13, y, centre + 0.13, y + w)
+    low_bar, high_bar = y - gap - bar, y + w + gap
+    gates = {"b": [], "t": []}
+    for i, side in enumerate(sides):
+        left = x + sd + i * pitch
+        bottom = low_bar if ("b" in side or side == "d") else y - 0.13
+        top = high_bar + bar if "t" in side else y + w + 0.13
+        box(cell, "poly", left, bottom, left + l, top)
+        for key in "bt":
+            if key in side:
+                gates[key].append(left)
+        if side == "d":
+            outer = strips[0] if i == 0 else strips[-1]
+            pad = (left - 0.12, left + l) if i == 0 else (left, left + l + 0.12)
+            middle = low_bar + bar / 2
+            gate_pad(cell, pad[0], low_bar, pad[1], low_bar + bar)
+            box(cell, "li", min(outer - 0.085, pad[0] - 0.03), middle - 0.085,
+                max(outer + 0.085, pad[1] + 0.03), middle + 0.085)
+            box(cell, "li", outer - 0.085, middle - 0.085, outer + 0.085, y + 0.1)
+    bars = {}
+    for key, bar_y in (("b", low_bar), ("t", high_bar)):
+        if gates[key]:
+            left, right = min(gates[key]), max(gates[key]) + l
+            if right - left < 0.37:
+                centre = (left + right) / 2
+                left, right = centre - 0.185, centre + 0.185
+            if key not in shared:
+                gate_pad(cell, left, bar_y, right, bar_y + bar)
+            bars[key] = (left, bar_y, right, bar_y + bar)
+    for key, bar_y in (("b", low_bar), ("t", high_bar)):
+        if gates[key] or (key == "b" and "d" in sides):
+            box(cell, "npc", x, bar_y, x + length, bar_y + bar)
+    if marks and thick:
+        box(cell, "hvi", x - 0.5, low_bar - 0.4, x + length + 0.5, high_bar + bar + 0.4)
+        if not pmos:
+            box(cell, "hvntm", x - 0.185, y - 0.185, x + length + 0.185, y + w + 0.185)
+    if marks and pmos:
+        margin = 0.33 if thick else 0.18
+        box(cell, "nwell", x - margin - 0.3, low_bar - 0.4, x + length + margin + 0.3, high_bar + bar + 0.4)
+    return {"strips": strips, "bars": bars, "length": length, "x": x, "y": y, "w": w, "sides": sides}
+
+
+def gate_pad(cell, x1, y1, x2, y2):
+    """Poly bar with contacts, li, mcon and met1 along its length."""
+    box(cell, "poly", x1, y1, x2, y2)
+    middle = (y1 + y2) / 2
+    cuts(cell, "licon", x1 + 0.05, middle - 0.085, x2 - 0.05, middle + 0.085)
+    box(cell, "li", x1 - 0.03, middle - 0.085, x2 + 0.03, middle + 0.085)
+    cuts(cell, "mcon", x1, middle - 0.085, x2, middle + 0.085)
+    box(cell, "met1", x1 - 0.03, middle - 0.145, x2 + 0.03, middle + 0.145)
+
+
+def nfet_01v8(cell, x, y, w, sides, l=0.15, **options):
+    return mos(cell, x, y, w, l, sides, **options)
+
+
+def pfet_01v8(cell, x, y, w, sides, l=0.15, **options):
+    return mos(cell, x, y, w, l, sides, pmos=True, **options)
+
+
+def nfet_g5v0d10v5(cell, x, y, w, sides, l=0.5, **options):
+    return mos(cell, x, y, w, l, sides, thick=True, **options)
+
+
+def pfet_g5v0d10v5(cell, x, y, w, sides, l=0.5, **options):
+    return mos(cell, x, y, w, l, sides, thick=True, pmos=True, **options)
+
+
+def strap(cell, device, y1, y2, which):
+    """Horizontal met2 strap over a row, joined by via1 to the strips listed in which."""
+    strips = device["strips"]
+    box(cell, "met2", strips[0] - 0.13, y1, strips[-1] + 0.13, y2)
+    for index in which:
+        centre = strips[index]
+        cuts(cell, "via", centre - 0.075, y1 + 0.085, centre + 0.075, y2 - 0.085)
+
+
+def sources(device):
+    """Even strips, with the outer ones of a row that ends in dummies."""
+    count = len(device["strips"])
+    if device["sides"][0] == "d":
+        return [0] + list(range(1, count - 1, 2)) + [count - 1]
+    return list(range(0, count, 2))
+
+
+def drains(device):
+    count = len(device["strips"])
+    if device["sides"][0] == "d":
+        return list(range(2, count - 2, 2))
+    return list(range(1, count, 2))
+
+
+def tap(cell, x1, y1, x2, y2, ntap=False, thick=False):
+    """Substrate or well tap with licon, li, mcon and met1 over its whole area."""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm" if ntap else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    cuts(cell, "mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    box(cell, "met1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    if ntap:
+        margin = 0.33 if thick else 0.18
+        box(cell, "nwell", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+    if thick:
+        box(cell, "hvi", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+
+# passives
+
+HEAD = 2.16
+
+
+def res_high_po(cell, x, y, w, l):
+    """Vertical res_high_po with its body from y to y + l; returns the met1 heads.
+
+    Magic reports l as the length of the 66/13 marker, because its contact heads reach
+    0.08 um into the body and it adds 0.16 back, so the marker is drawn exactly l.
+    Widths of 0.35, 0.69, 1.41, 2.85 and 5.73 extract under the fixed-width names.
+    """
+    bottom, top = y - HEAD, y + l + HEAD
+    box(cell, "poly", x, bottom, x + w, top)
+    box(cell, "polyres", x, y, x + w, y + l)
+    box(cell, "rpm", x - 0.2, bottom - 0.2, x + w + 0.2, top + 0.2)
+    box(cell, "psdm", x - 0.11, bottom - 0.11, x + w + 0.11, top + 0.11)
+    box(cell, "npc", x - 0.095, bottom - 0.095, x + w + 0.095, top + 0.095)
+    heads = []
+    for end in (bottom, y + l):
+        slots = cut_positions(x + 0.08, x + w - 0.08, 0.19, 0.52)
+        for slot in slots:
+            box(cell, "licon", slot, end + 0.08, slot + 0.19, end + 2.08)
+        box(cell, "li", x, end, x + w, end + HEAD)
+        cuts(cell, "mcon", x + 0.06, end + 0.06, x + w - 0.06, end + HEAD - 0.06)
+        box(cell, "met1", x, end, x + w, end + HEAD)
+        heads.append((x, end, x + w, end + HEAD))
+    return heads
+
+
+def cap_mim_m3_1(cell, x, y, w, l, plate=0.5, pitch=2.0):
+    """MIM over met3: the met3 bottom plate reaches plate beyond capm, met4 covers it.
+
+    Caps on one bottom net sit 1.6 um apart so that their plates merge and capm.2b
+    holds. A plate of another net needs 1.34 um to any capm, so leave 3 um there.
+    """
+    box(cell, "met3", x - plate, y - plate, x + w + plate, y + l + plate)
+    box(cell, "capm", x, y, x + w, y + l)
+    box(cell, "met4", x, y, x + w, y + l)
+    cuts(cell, "via3", x + 0.5, y + 0.5, x + w - 0.5, y + l - 0.5, pitch)
+
+
+def write(cell, name):
+    folder = os.path.join(ROOT, "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(os.path.join(folder, f"{name}.gds"), options)
+    print(f"wrote build/gds/{name}.gds")
+
+
+def cap_column(cell, x, y, count, size, gap=1.6):
+    """Equal MIMs stacked upwards, their top plates joined in met4."""
+    for row in range(count):
+        bottom = y + row * (size + gap)
+        cap_mim_m3_1(cell, x, bottom, size, size)
+        if row:
+            box(cell, "met4", x + size * 0.2, bottom - gap, x + size * 0.8, bottom)
+    return y + count * (size + gap) - gap
+
+
+def m1_stub(cell, x, y1, y2, width=0.3):
+    box(cell, "met1", x - width / 2, y1, x + width / 2, y2)
+
+
+# driver
+
+def bpa_drv():
+    cell = layout.create_cell("bpa_drv")
+
+    # capacitor columns
+    base, size = 45.0, 30.0
+    columns = {"ci": 0.0, "cg": 33.0, "cs": 64.6, "cd": 96.2, "cp": 127.8}
+    counts = {"ci": 4, "cg": 5, "cs": 5, "cd": 3, "cp": 5}
+    tops = {name: cap_column(cell, x, base, counts[name], size) for name, x in columns.items()}
+    box(cell, "met3", -0.5, base - 0.5, 30.5, tops["ci"] + 0.5)
+    box(cell, "met3", 32.5, base - 0.5, 158.3, max(tops.values()) + 0.5)
+    label(cell, "met4", "rfin", 5, base + 5, 25, base + 25)
+    label(cell, "met3", "vss", 140, base - 0.5, 150, base)
+
+    # current sink, two halves round the reference device
+    half_a = nfet_01v8(cell, 60.0, 2.0, 4.0, ["d"] + ["t"] * 24 + ["d"], l=0.5)
+    reference = nfet_01v8(cell, 83.72, 2.0, 4.0, ["t"], l=0.5)
+    half_b = nfet_01v8(cell, 85.94, 2.0, 4.0, ["d"] + ["t"] * 26 + ["d"], l=0.5)
+    for half in (half_a, half_b):
+        strap(cell, half, 2.1, 3.93, sources(half))
+        strap(cell, half, 4.07, 5.9, drains(half))
+    strap(cell, reference, 2.1, 3.93, [0])
+    box(cell, "met2", 60.0, 2.1, 110.38, 3.93)
+    box(cell, "met2", 60.0, 4.07, 110.38, 5.9)
+    tap(cell, 60.0, 0.2, 110.38, 0.8)
+    for half in (half_a, half_b):
+        for index in (0, -1):
+            m1_stub(cell, half["strips"][index], 0.76, 2.0, 0.26)
+
+    # sink gate bridge and reference drain
+    box(cell, "met2", 60.5, 7.05, 110.0, 7.55)
+    for half in (half_a, half_b):
+        left, _, right, _ = half["bars"]["t"]
+        for x in (left + 1.0, (left + right) / 2, right - 1.0):
+            m1_stub(cell, x, 6.39, 7.55)
+            cuts(cell, "via", x - 0.075, 7.085, x + 0.075, 7.465)
+    drain = reference["strips"][1]
+    left = reference["bars"]["t"][0]
+    box(cell, "met1", left - 0.03, 6.39, drain + 0.13, 6.68)
+    box(cell, "met1", drain - 0.13, 6.0, drain + 0.13, 6.68)
+    box(cell, "met1", 84.05, 6.39, 84.61, 8.6)
+
+    # gate filter resistor, ibdrv below and gs above
+    heads = res_high_po(cell, 83.83, 10.66, 1.0, 29.6)
+    label(cell, "met1", "ibdrv", *heads[0])
+    stack(cell, 83.83, heads[1][1], 84.83, heads[1][3], "met1", "met3")
+    box(cell, "met3", 83.83, 7.05, 84.83, heads[1][3])
+    cuts(cell, "via2", 83.9, 7.135, 84.76, 7.465)
+
+    # filter capacitor on its own plate
+    cap_mim_m3_1(cell, 66.0, 14.0, 15.0, 15.0)
+    box(cell, "met4", 80.0, 20.0, 84.83, 22.0)
+    cuts(cell, "via3", 83.92, 20.09, 84.74, 21.91)
+    for x in (67.0, 75.0):
+        box(cell, "met3", x, 2.1, x + 2.0, 14.0)
+        cuts(cell, "via2", x + 0.085, 2.185, x + 1.915, 3.845)
+    box(cell, "met3", 67.0, 29.0, 80.0, base)
+    box(cell, "met3", 92.0, 2.1, 94.0, base)
+    cuts(cell, "via2", 92.085, 2.185, 93.915, 3.845)
+
+    # gain device
+    gain = nfet_01v8(cell, 45.0, 10.0, 5.0, ["b"] * 12)
+    strap(cell, gain, 10.2, 12.4, sources(gain))
+    strap(cell, gain, 12.6, 14.8, drains(gain))
+    tap(cell, 43.5, 10.0, 44.3, 15.0)
+    stack(cell, 43.54, 10.04, 44.26, 15.0, "met1", "met3")
+    box(cell, "met3", 43.54, 15.0, 44.26, base)
+
+    # source node s1 up to its capacitors
+    box(cell, "met2", 51.0, 10.2, 62.5, 12.4)
+    box(cell, "met3", 61.0, 4.07, 62.5, 42.0)
+    cuts(cell, "via2", 61.085, 4.155, 62.415, 5.815)
+    cuts(cell, "via2", 61.085, 10.285, 62.415, 12.315)
+    cuts(cell, "via3", 61.09, 40.09, 62.41, 41.91)
+    box(cell, "met4", 61.0, 40.0, 67.0, 42.0)
+    box(cell, "met4", 65.0, 40.0, 67.0, base + 0.5)
+
+    # termination and feed resistors
+    termination = res_high_po(cell, 22.0, 10.0, 20.0, 1.77)
+    feed = res_high_po(cell, 16.0, 12.0, 1.0, 2.0)
+    label(cell, "met1", "vgd", *feed[0])
+    box(cell, "met1", 16.0, 14.0, 23.0, 16.16)
+    box(cell, "met1", 22.0, 13.0, 23.0, 16.16)
+    box(cell, "met1", 42.0, 9.32, gain["bars"]["b"][0], 9.61)
+    stack(cell, 22.1, 7.9, 25.9, 9.9, "met1", "met3")
+    box(cell, "met3", 22.1, 7.9, 25.9, base)
+    stack(cell, 34.0, 11.9, 38.0, 13.8, "met1", "met4")
+    box(cell, "met4", 34.0, 11.9, 38.0, base + 0.5)
+
+    # cascode pair
+    low = nfet_g5v0d10v5(cell, 100.0, 14.0, 10.0, ["t"] * 20, marks=False)
+    high = nfet_g5v0d10v5(cell, 100.0, 25.07, 10.0, ["b"] * 20, marks=False)
+    for row in (low, high):
+        middle = row["y"] + 5.0
+        strap(cell, row, row["y"] + 0.2, middle - 0.15, sources(row))
+        strap(cell, row, middle + 0.15, row["y"] + 9.8, drains(row))
+        box(cell, "met2", 97.5, row["y"] + 0.2, 100.2, middle - 0.15)
+        box(cell, "met2", 117.3, middle + 0.15, 121.0, row["y"] + 9.8)
+    box(cell, "hvi", 97.8, 12.0, 119.5, 37.0)
+    box(cell, "hvntm", 99.815, 13.815, 117.745, 35.255)
+    tap(cell, 98.5, 12.8, 118.5, 13.3, thick=True)
+    tap(cell, 98.5, 35.8, 118.5, 36.3, thick=True)
+    box(cell, "met1", 98.6, 12.84, 99.0, 36.26)
+    stack(cell, 105.0, 35.84, 110.0, 36.26, "met1", "met3")
+    box(cell, "met3", 105.0, 35.84, 110.0, base)
+
+    # n1 from the gain device to the cascode sources
+    box(cell, "met2", 51.0, 12.6, 99.5, 14.8)
+    box(cell, "met2", 97.5, 12.6, 99.5, 29.97)
+
+    # drvo to the load resistor
+    box(cell, "met2", 119.0, 19.1, 121.0, 34.87)
+    load = res_high_po(cell, 124.0, 20.0, 5.0, 3.34)
+    box(cell, "met2", 119.0, 18.0, 124.5, 20.0)
+    stack(cell, 124.1, 17.9, 128.9, 19.9, "met1", "met2")
+    label(cell, "met2", "drvo", 119.0, 18.0, 121.0, 20.0)
+
+    # cascode gate to its capacitors
+    gate = low["bars"]["t"]
+    box(cell, "met1", gate[2], 24.39, 123.6, 24.68)
+    stack(cell, 121.6, 24.0, 123.6, 25.07, "met1", "met4")
+    box(cell, "met4", 121.6, 24.0, 123.6, base + 0.5)
+    label(cell, "met4", "vcasd", 121.6, 30.0, 123.6, 32.0)
+
+    # supply through the load resistor
+    stack(cell, 124.2, 23.4, 128.8, 25.4, "met1", "met4")
+    box(cell, "met4", 128.0, 23.4, 131.0, base + 0.5)
+    label(cell, "met4", "vddpa", 128.0, 30.0, 131.0, 32.0)
+    return cell
+
+
+
+# output stage
+
+def stub(cell, bar, x_from, x_to):
+    """Leave a gate bar through via1 and a 0.5 um met2 stub."""
+    middle = (bar[1] + bar[3]) / 2
+    box(cell, "met2", min(x_from, x_to), middle - 0.25, max(x_from, x_to), middle + 0.25)
+    cuts(cell, "via", bar[0] + 0.1, middle - 0.075, bar[0] + 0.6, middle + 0.075)
+    return middle
+
+
+def track_vias(cell, left, right, device, y1, y2):
+    """via2 from a vertical met3 track down to a met2 strap where they cross."""
+    strips = device["strips"]
+    x1, x2 = max(left, strips[0] - 0.13), min(right, strips[-1] + 0.13)
+    if x2 - x1 >= 0.37:
+        cuts(cell, "via2", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, pitch=0.45)
+
+
+def bpa_out():
+    cell = layout.create_cell("bpa_out")
+    x0 = 165.0
+
+    # class-A and class-B fingers share one diffusion, two in every eight are MA
+    pattern = ["A" if i % 8 in (1, 6) else "B" for i in range(96)]
+    first = nfet_01v8(cell, x0, 1.6, 5.0, ["d"] + ["b" if p == "A" else "t" for p in pattern] + ["d"])
+    second = nfet_01v8(cell, x0, 7.67, 5.0, ["d"] + ["t" if p == "A" else "b" for p in pattern] + ["d"])
+    for row in (first, second):
+        strap(cell, row, row["y"] + 0.2, row["y"] + 2.35, sources(row))
+        strap(cell, row, row["y"] + 2.65, row["y"] + 4.8, drains(row))
+
+    # cascode, four rows in two pairs
+    cascode = []
+    for y, sides in ((16.7, ["t"] * 57), (27.77, ["b"] * 56), (39.5, ["t"] * 56), (50.57, ["b"] * 56)):
+        row = nfet_g5v0d10v5(cell, x0, y, 10.0, sides, marks=False, shared="b")
+        strap(cell, row, y + 0.2, y + 4.85, sources(row))
+        strap(cell, row, y + 5.15, y + 9.8, drains(row))
+        cascode.append(row)
+    length = cascode[0]["length"]
+    for low, high in ((cascode[0], cascode[1]), (cascode[2], cascode[3])):
+        box(cell, "hvntm", x0 - 0.185, low["y"] - 0.185, x0 + length + 0.185, high["y"] + 10.185)
+    box(cell, "hvi", x0 - 3.0, 15.3, x0 + 52.0, 62.0)
+
+    # substrate taps and the rails that join them
+    right = x0 + first["length"]
+    for y in (0.0, 13.9):
+        tap(cell, x0 - 2.5, y, right + 1.0, y + 0.6)
+    for y in (15.6, 38.4, 61.2):
+        tap(cell, x0 - 2.5, y, right + 1.0, y + 0.5, thick=True)
+    for x in (x0 - 2.5, right + 0.5):
+        box(cell, "met1", x, 0.04, x + 0.5, 61.66)
+
+    # met3 tracks: vss below and rfout above on one set, x on the other
+    for k in range(10):
+        left = x0 + 0.4 + 4.9 * k
+        box(cell, "met3", left, -9.0, left + 1.8, 14.5)
+        box(cell, "met3", left, 16.7, left + 1.8, 70.0)
+        for y in (0.0, 13.9):
+            stack(cell, left, y + 0.04, left + 1.8, y + 0.56, "met1", "met3")
+        for row in (first, second):
+            track_vias(cell, left, left + 1.8, row, row["y"] + 0.2, row["y"] + 2.35)
+        for row in cascode:
+            track_vias(cell, left, left + 1.8, row, row["y"] + 5.15, row["y"] + 9.8)
+        left = x0 + 2.85 + 4.9 * k
+        box(cell, "met3", left, 1.6, left + 1.8, 60.57)
+        for row in (first, second):
+            track_vias(cell, left, left + 1.8, row, row["y"] + 2.65, row["y"] + 4.8)
+        for row in cascode:
+            track_vias(cell, left, left + 1.8, row, row["y"] + 0.2, row["y"] + 4.85)
+
+    # ground and output buses in met3 and met4
+    for name, y1, y2 in (("vss", -9.0, -1.5), ("rfout", 62.5, 70.0)):
+        x1 = -5.0 if name == "vss" else x0 - 3.0
+        box(cell, "met3", x1, y1, x0 + 51.0, y2)
+        box(cell, "met4", x0 - 3.0, y1, x0 + 51.0, y2)
+        cuts(cell, "via3", x0 - 2.8, y1 + 0.2, x0 + 50.8, y2 - 0.2, pitch=0.8)
+        label(cell, "met3", name, x0 + 20.0, y1 + 1.0, x0 + 25.0, y2 - 1.0)
+
+    # coupling capacitors, CcB on the gb plate and CcA on the ga plate
+    size = 27.4
+    for i, x in enumerate((0.0, 29.0, 60.0, 89.0, 118.0)):
+        cap_mim_m3_1(cell, x, 0.5, size, size)
+        if i:
+            previous = (0.0, 29.0, 60.0, 89.0, 118.0)[i - 1] + size
+            box(cell, "met4", previous, 5.0, x, 23.0)
+    box(cell, "met3", -0.5, 0.0, 56.9, 28.4)
+    box(cell, "met3", 59.5, 0.0, 145.9, 28.4)
+    label(cell, "met4", "drvo", 5.0, 5.0, 20.0, 20.0)
+
+    # cascode gate decoupling on a vss plate
+    for row, y in enumerate((31.0, 57.6)):
+        for column in range(5):
+            x = column * 26.6
+            cap_mim_m3_1(cell, x, y, 25.0, 25.0)
+            if column:
+                box(cell, "met4", x - 1.6, y + 5.0, x, y + 20.0)
+            if row:
+                box(cell, "met4", x + 5.0, y - 1.6, x + 20.0, y)
+    box(cell, "met3", -0.5, 30.5, 131.9, 83.1)
+    box(cell, "met3", -5.0, -9.0, -3.0, 34.0)
+    box(cell, "met3", -5.0, 32.0, -0.5, 34.0)
+
+    # class-A gate: both bars to RA and the ga plate
+    feed_a = res_high_po(cell, 150.0, 2.5, 1.0, 11.14)
+    label(cell, "met1", "vga", *feed_a[1])
+    # Magic keeps via2 0.1 um clear of capm, so the plates are reached in the gaps between caps.
+    for bar in (first["bars"]["b"], second["bars"]["t"]):
+        middle = stub(cell, bar, 116.0, bar[0] + 0.7)
+        cuts(cell, "via2", 116.8, middle - 0.165, 117.6, middle + 0.165)
+    stack(cell, 150.05, 0.4, 150.95, 2.45, "met1", "met2")
+
+    # class-B gate: RB and the gb plate
+    feed_b = res_high_po(cell, 154.0, 9.5, 1.0, 14.22)
+    label(cell, "met1", "vgb", *feed_b[1])
+    middle = stub(cell, first["bars"]["t"], 27.0, first["bars"]["t"][0] + 0.7)
+    cuts(cell, "via2", 27.8, middle - 0.165, 28.6, middle + 0.165)
+    stack(cell, 154.05, 7.4, 154.95, 9.45, "met1", "met2")
+    box(cell, "met2", 154.05, middle, 154.95, 9.45)
+
+    # cascode gate through RV to the decoupling
+    feed_v = res_high_po(cell, 150.0, 33.0, 1.41, 5.3)
+    label(cell, "met1", "vcas", *feed_v[0])
+    for row in (cascode[0], cascode[2]):
+        stub(cell, row["bars"]["t"], 158.0, row["bars"]["t"][0] + 0.7)
+    box(cell, "met2", 158.0, 26.985, 159.0, 50.285)
+    stack(cell, 150.05, 38.4, 151.36, 40.4, "met1", "met4")
+    stack(cell, 158.0, 40.0, 159.0, 42.0, "met2", "met4")
+    box(cell, "met4", 130.0, 40.0, 159.0, 42.0)
+
+    # separate substrate for the VSSPA ground
+    bounds = cell.bbox()
+    box(cell, "subcut", bounds.left / 1000 - 1.0, bounds.bottom / 1000 - 1.0,
+        bounds.right / 1000 + 1.0, bounds.top / 1000 + 1.0)
+    return cell
+
+
+# bias network
+
+PORTS = "iref en mode b3 b2 b1 b0 vga vgb vgd vcas vcasd ibdrv vbn vbp vddpa vdd18 vss".split()
+SUPPLIES = ("vss", "vdd18", "vddpa")
+TRACK, SUPPLY_TRACK, TRACK_SPACE = 0.34, 0.8, 0.4
+BUS, SUPPLY_BUS = 0.4, 2.0
+
+
+def alternate(first, second, fingers):
+    return [first if i % 2 == 0 else second for i in range(fingers + 1)]
+
+
+def fet(kind, w, l, nets, gate, sides=None, gap=0.7, well=None):
+    sides = sides or ["t"] * (len(nets) - 1)
+    return {"kind": kind, "w": w, "l": l, "nets": nets, "gate": gate, "sides": sides,
+            "gap": gap, "well": well}
+
+
+def abut(entry):
+    """Share the first strip with the end strip of the entry before."""
+    entry["gap"] = -0.36
+    return entry
+
+
+def well_tap(net, thick=False, gap=0.8):
+    return {"kind": "ntap", "net": net, "thick": thick, "gap": gap, "well": net}
+
+
+def substrate_tap(thick=False, gap=1.2):
+    return {"kind": "ptap", "net": "vss", "thick": thick, "gap": gap, "well": None}
+
+
+def resistor(w, length, count, nets, gap=1.0):
+    return {"kind": "res", "w": w, "segment": length / count, "count": count, "nets": nets,
+            "gap": gap, "well": None}
+
+
+def capacitor(size, net, gap=1.6):
+    return {"kind": "cap", "size": size, "net": net, "gap": gap, "well": None}
+
+
+def draw_fet(row, entry, x, terminals):
+    kind, w, l, sides, nets = entry["kind"], entry["w"], entry["l"], entry["sides"], entry["nets"]
+    device = mos(row, x, 0.0, w, l, sides, thick=kind.endswith("hv"),
+                 pmos=kind.startswith("pfet"), marks=False)
+    strips = device["strips"]
+
+    # dummies: outer strip, gate pad and inner strip in one piece of met1
+    pad = (-0.72, -0.35)
+    if sides[0] == "d":
+        box(row, "met1", strips[0] - 0.13, pad[0], strips[1] + 0.13, pad[1])
+    if sides[-1] == "d":
+        box(row, "met1", strips[-2] - 0.13, pad[0], strips[-1] + 0.13, pad[1])
+
+    # diode strips up to the gate pad
+    bar = device["bars"].get("t")
+    diode = False
+    if bar:
+        pad_low, pad_high = bar[1] + 0.04, bar[3] - 0.04
+        for index, net in enumerate(nets):
+            if net != entry["gate"]:
+                continue
+            diode = True
+            centre = strips[index]
+            box(row, "met1", centre - 0.13, w - 0.1, centre + 0.13, pad_high)
+            if not bar[0] <= centre <= bar[2]:
+                box(row, "met1", min(centre, bar[0]), pad_low, max(centre, bar[2]), pad_high)
+
+    for index, net in enumerate(nets):
+        terminals.append((net, "sd", strips[index], 0.0, "met1"))
+    if bar and not diode:
+        terminals.append((entry["gate"], "gate", (bar[0] + bar[2]) / 2, bar[3] - 0.04, "met1"))
+    return device["length"], w
+
+
+def draw_tap(row, entry, x, terminals):
+    tap(row, x, 0.0, x + 0.6, 2.0, ntap=entry["kind"] == "ntap", thick=entry["thick"])
+    terminals.append((entry["net"], "sd", x + 0.3, 0.04, "met1"))
+    return 0.6, 2.0
+
+
+def draw_resistor(row, entry, x, terminals):
+    w, segment, count = entry["w"], entry["segment"], entry["count"]
+    pitch = w + 1.0
+    heads = [res_high_po(row, x + k * pitch, 0.0, w, segment) for k in range(count)]
+
+    # series chain, tops and bottoms joined in turn
+    for k in range(count - 1):
+        end = 1 if k % 2 == 0 else 0
+        left, right = heads[k][end], heads[k + 1][end]
+        box(row, "met1", left[0], left[1] + 0.5, right[2], left[3] - 0.5)
+    first, second = entry["nets"]
+    terminals.append((first, "sd", x + w / 2, -HEAD, "met1"))
+    if count % 2:
+        terminals.append((second, "gate", x + (count - 1) * pitch + w / 2, segment + HEAD, "met1"))
+    else:
+        terminals.append((second, "sd", x + (count - 1) * pitch + w / 2, -HEAD, "met1"))
+    return count * pitch - 1.0, segment
+
+
+def draw_capacitor(row, entry, x, terminals):
+    size = entry["size"]
+    cap_mim_m3_1(row, x, 0.0, size, size)
+
+    # top plate down to a met3 landing clear of the bottom plate
+    centre = x + size / 2
+    box(row, "met4", centre - 1.0, -3.5, centre + 1.0, 0.0)
+    box(row, "met3", centre - 1.0, -3.5, centre + 1.0, -2.5)
+    cuts(row, "via3", centre - 0.9, -3.41, centre + 0.9, -2.59)
+    terminals.append((entry["net"], "sd", centre, -3.5, "met3"))
+    return size, size
+
+
+DRAW = {"nfet": draw_fet, "pfet": draw_fet, "nfet_hv": draw_fet, "pfet_hv": draw_fet,
+        "ntap": draw_tap, "ptap": draw_tap, "res": draw_resistor, "cap": draw_capacitor}
+
+
+def draw_row(name, entries):
+    """Draw one row at y = 0 in a cell of its own and list its terminals."""
+    row = layout.create_cell(name)
+    terminals, placed = [], []
+    x = 0.0
+    for entry in entries:
+        x += entry["gap"]
+        length, height = DRAW[entry["kind"]](row, entry, x, terminals)
+        placed.append((entry, x, x + length, height))
+        x += length
+
+    # wells, one for each run of entries on the same net
+    runs = []
+    for entry, left, right, height in placed:
+        if runs and entry["well"] and runs[-1][0] == entry["well"]:
+            runs[-1][2] = right
+            runs[-1][3] = max(runs[-1][3], height)
+        elif entry["well"]:
+            runs.append([entry["well"], left, right, height, entry["kind"].endswith("hv")
+                         or entry.get("thick", False)])
+    for net, left, right, height, thick in runs:
+        margin = 0.6 if thick else 0.45
+        box(row, "nwell", left - margin, -margin, right + margin, height + 0.72 + margin)
+
+    # thick oxide marks
+    thick = [p for p in placed if p[0]["kind"].endswith("hv") or p[0].get("thick")]
+    if thick:
+        box(row, "hvi", min(p[1] for p in thick) - 0.7, -1.2,
+            max(p[2] for p in thick) + 0.7, max(p[3] for p in thick) + 1.5)
+    nfets = [p for p in placed if p[0]["kind"] == "nfet_hv"]
+    if nfets:
+        box(row, "hvntm", min(p[1] for p in nfets) - 0.185, -0.185,
+            max(p[2] for p in nfets) + 0.185, max(p[3] for p in nfets) + 0.185)
+
+    # one implant mark over a run of resistors
+    resistors = [p for p in placed if p[0]["kind"] == "res"]
+    if resistors:
+        box(row, "rpm", min(p[1] for p in resistors) - 0.2, -HEAD - 0.2,
+            max(p[2] for p in resistors) + 0.2, max(p[3] for p in resistors) + HEAD + 0.2)
+    caps = [p for p in placed if p[0]["kind"] == "cap"]
+    if caps:
+        left = min(p[1] for p in caps)
+        box(row, "met3", left - 0.5, -0.5, max(p[2] for p in caps) + 0.5, max(p[3] for p in caps) + 0.5)
+        terminals.append(("vss", "sd", left - 0.3, -0.5, "met3"))
+    return row, terminals
+
+
+def bias_rows():
+    """Device rows from the bottom up."""
+    rows = []
+
+    # reference and sinks, then the PTAT pair, common centroid
+    sinks = ["vss", "cas_gate", "vss", "pb18", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c",
+             "vss", "pb18_cas", "pb18_cas"]
+    ptat_b = ["pt_s", "ppt", "pt_s"]
+    ptat_a = ["vss", "pt_a", "vss"]
+    rows.append([
+        substrate_tap(gap=0.0),
+        fet("nfet", 4, 4, ["vss", "vss", "sink_ppa_c", "vss", "npt", "vss"], "npt",
+            sides=["d", "t", "t", "t", "t"], gap=1.2),
+        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 11 + ["d"])),
+        fet("nfet", 10, 2, ["pt_s"] + ptat_b, "pt_a", sides=["d", "t", "t"], gap=2.0),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        fet("nfet", 10, 2, ptat_a, "pt_a"),
+        fet("nfet", 10, 2, ptat_b, "pt_a"),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        fet("nfet", 10, 2, ptat_a, "pt_a"),
+        fet("nfet", 10, 2, ptat_b, "pt_a"),
+        abut(fet("nfet", 10, 2, ptat_b + ["pt_s"], "pt_a", sides=["t", "t", "d"])),
+        substrate_tap(),
+    ])
+
+    # replicas, pull-downs and the vgd and cascode stacks
+    rows.append([
+        substrate_tap(gap=0.0),
+        fet("nfet", 2, 2, ["vss", "vbn"], "vbn", gap=1.2),
+        fet("nfet", 5, 0.15, ["vss", "rep_x"], "vga"),
+        fet("nfet", 1, 0.15, ["vss", "vga"], "en_n"),
+        fet("nfet", 1, 0.15, ["vss", "ibdrv"], "en_n"),
+        fet("nfet", 1, 0.8, ["vss", "vgb"], "gb_off"),
+        fet("nfet", 5, 0.15, alternate("vss", "vgb", 32), "vgb"),
+        fet("nfet", 5, 0.15, alternate("vss", "vgd", 4), "gd_g"),
+        fet("nfet", 5, 0.15, alternate("vss", "cas_low", 16), "cas_low"),
+        fet("nfet", 5, 0.15, alternate("vss", "casd_low", 4), "casd_low"),
+        substrate_tap(),
+    ])
+
+    # decode, n side
+    logic = [substrate_tap(gap=0.0)]
+    logic.append(fet("nfet", 1, 0.15, ["vss", "en_n"], "en", gap=1.2))
+    logic.append(fet("nfet", 1, 0.15, ["vss", "mode_n"], "mode"))
+    stacks = [("full_n", "nand_full_s", "en", "mode"), ("bo_n", "nand_bo_s", "en", "mode_n")]
+    stacks += [(f"bit{k}_n", f"nand_bit{k}_s", "full", f"b{k}") for k in range(4)]
+    stacks += [("fd_n", "fd_s", "full", "dly"), ("bod_n", "bod_s", "en", "fd_n")]
+    for out, middle, top, bottom in stacks:
+        logic.append(fet("nfet", 2, 0.15, [out, middle], top))
+        logic.append(abut(fet("nfet", 2, 0.15, [middle, "vss"], bottom)))
+    for out, gate in (("full", "full_n"), ("dly_n", "dly_rc"), ("dly", "dly_n")):
+        logic.append(fet("nfet", 1, 0.15, ["vss", out], gate))
+    logic.append(fet("nfet", 1, 0.15, ["vss", "gb_off"], "full"))
+    logic.append(abut(fet("nfet", 1, 0.15, ["gb_off", "vss"], "dly")))
+    logic.append(substrate_tap())
+    rows.append(logic)
+
+    # decode, p side
+    logic = [well_tap("vdd18", gap=0.0)]
+    for out, gate in (("en_n", "en"), ("mode_n", "mode"), ("full", "full_n"), ("dly_n", "dly_rc"),
+                      ("dly", "dly_n")):
+        logic.append(fet("pfet", 2, 0.15, ["vdd18", out], gate, well="vdd18"))
+    pairs = [("full_n", "en", "mode"), ("bo_n", "en", "mode_n"), ("fd_n", "full", "dly"),
+             ("bod_n", "en", "fd_n")]
+    pairs += [(f"bit{k}_n", "full", f"b{k}") for k in range(4)]
+    for out, first, second in pairs:
+        logic.append(fet("pfet", 2, 0.15, ["vdd18", out], first, well="vdd18"))
+        logic.append(abut(fet("pfet", 2, 0.15, [out, "vdd18"], second, well="vdd18")))
+    logic.append(fet("pfet", 4, 0.15, ["vdd18", "nor_gb_s"], "full", well="vdd18"))
+    logic.append(abut(fet("pfet", 4, 0.15, ["nor_gb_s", "gb_off"], "dly", well="vdd18")))
+    logic.append(well_tap("vdd18"))
+    rows.append(logic)
+
+    # leg switches
+    switches = [well_tap("vdd18", gap=0.0)]
+    for w, fingers, source, drain, gate in (
+            (2, 1, "p18_switch", "pb18", "vss"), (2, 1, "ppt_switch", "ppt", "vss"),
+            (8, 2, "sw_base", "vga", "full_n"), (4, 1, "sw_bit0", "vga", "bit0_n"),
+            (8, 1, "sw_bit1", "vga", "bit1_n"), (8, 2, "sw_bit2", "vga", "bit2_n"),
+            (8, 4, "sw_bit3", "vga", "bit3_n"), (8, 1, "sw_bo", "vga", "bo_n"),
+            (4, 1, "sw_gb", "vgb", "gb_off"), (8, 1, "sw_drv_full", "ibdrv", "fd_n"),
+            (6, 1, "sw_drv_bo", "ibdrv", "bod_n")):
+        switches.append(fet("pfet", w, 0.15, alternate(source, drain, fingers), gate, well="vdd18"))
+    switches.append(well_tap("vdd18"))
+    rows.append(switches)
+
+    # leg cascodes, 4 um fingers
+    cascodes = [well_tap("vdd18", gap=0.0)]
+    for fingers, source, drain in (
+            (1, "p18_drain", "p18_switch"), (1, "ppt_drain", "ppt_switch"), (1, "vbn_drain", "vbn"),
+            (1, "pt_drain", "pt_a"), (1, "npt_drain", "npt"), (8, "dac_base", "sw_base"),
+            (2, "dac_bit0", "sw_bit0"), (4, "dac_bit1", "sw_bit1"), (8, "dac_bit2", "sw_bit2"),
+            (16, "dac_bit3", "sw_bit3"), (5, "dac_bo", "sw_bo"), (9, "gb_leg", "sw_gb"),
+            (10, "drv_full", "sw_drv_full"), (7, "drv_bo", "sw_drv_bo")):
+        cascodes.append(fet("pfet", 4, 0.15, alternate(source, drain, fingers), "pb18_cas",
+                            well="vdd18"))
+    cascodes.append(well_tap("vdd18"))
+    rows.append(cascodes)
+
+    # class-A DAC round the reference, then the other mirror legs
+    # Every unit is two fingers on one drain strip, mirrored about xp18_ref, and the
+    # bit0 unit is split across it.
+    order = ["dac_bit3", "dac_base", "dac_bit2", "dac_bit3", "dac_bit1", "dac_bit3", "dac_bit2",
+             "dac_base", "dac_bit3"]
+    left = ["vdd18", "vdd18"]
+    for net in order:
+        left += [net, "vdd18"]
+    left.append("dac_bit0")
+    right = ["dac_bit0", "vdd18"]
+    for net in reversed(order):
+        right += [net, "vdd18"]
+    right.append("vdd18")
+    unit = 5.46
+    mirror = [well_tap("vdd18", gap=0.0)]
+    mirror.append(fet("pfet", unit, 0.5, left, "pb18", sides=["d"] + ["t"] * 19, gap=0.8,
+                      well="vdd18"))
+    mirror.append(fet("pfet", 5.2, 0.5, ["vdd18", "p18_drain"], "pb18", well="vdd18"))
+    mirror.append(fet("pfet", unit, 0.5, right, "pb18", sides=["t"] * 19 + ["d"], well="vdd18"))
+    mirror.append(fet("pfet", 7.565, 0.5, alternate("vdd18", "dac_bo", 3), "pb18", well="vdd18"))
+    for w, fingers, drain, gate in (
+            (5.2, 1, "pcas_top", "pcas_top"), (5.2, 1, "vbn_drain", "pb18"),
+            (5.2, 1, "pt_drain", "pb18"), (9.45, 6, "gb_leg", "pb18"), (11.85, 2, "vgd", "pb18"),
+            (5.2, 1, "ppt_drain", "ppt"), (5.2, 1, "npt_drain", "ppt"),
+            (9.68, 5, "drv_full", "ppt"), (6.775, 4, "drv_bo", "ppt")):
+        mirror.append(fet("pfet", w, 0.5, alternate("vdd18", drain, fingers), gate, well="vdd18"))
+    mirror.append(fet("pfet", 4, 2, ["vdd18", "vbp"], "vbp", well="vdd18"))
+    mirror.append(well_tap("vdd18"))
+    rows.append(mirror)
+
+    # thick cascodes and replicas on vss
+    rows.append([
+        substrate_tap(thick=True, gap=0.0),
+        fet("nfet_hv", 4, 0.5, ["sink_ppa_c", "pbpa"], "vdd18", gap=1.5),
+        fet("nfet_hv", 4, 0.5, ["sink_casd_c", "casd_gate"], "vdd18"),
+        fet("nfet_hv", 10, 0.5, alternate("rep_x", "vga", 5), "vcas_rep"),
+        fet("nfet_hv", 4, 0.5, ["cas_mid", "cas_top"], "cas_top"),
+        fet("nfet_hv", 4, 0.5, ["casd_mid", "casd_top"], "casd_top"),
+        substrate_tap(thick=True, gap=1.5),
+    ])
+
+    # VDDPA mirror, then the shift and follower devices each in their own well
+    row = [well_tap("vddpa", thick=True, gap=0.0)]
+    row.append(fet("pfet_hv", 10, 1, alternate("vddpa", "vcas", 9), "pbpa", well="vddpa"))
+    row.append(fet("pfet_hv", 10, 1, ["vddpa", "cas_top", "vddpa", "casd_top", "vddpa", "pbpa"],
+                   "pbpa", well="vddpa"))
+    row.append(fet("pfet_hv", 10, 1, alternate("vcasd", "vddpa", 9), "pbpa", well="vddpa"))
+    for top, out, gate in (("cas_top", "vcas", "cas_gate"), ("casd_top", "vcasd", "casd_gate")):
+        row.append(well_tap(top, thick=True, gap=4.0))
+        row.append(fet("pfet_hv", 10, 1, [top, gate, top], gate, well=top))
+        row.append(well_tap(out, thick=True, gap=4.0))
+        row.append(fet("pfet_hv", 10, 1, alternate(out, "vss", 18), gate, well=out))
+    rows.append(row)
+
+    # poly resistors, long ones in series segments
+    rows.append([
+        resistor(0.35, 720, 12, ("vddpa", "vcas_rep"), gap=0.0),
+        resistor(0.35, 20, 1, ("vcas_rep", "vcas")),
+        resistor(0.69, 80, 2, ("pcas_top", "pb18_cas")),
+        resistor(0.69, 100, 2, ("full", "dly_rc")),
+        resistor(0.69, 130, 2, ("vgd", "gd_g")),
+        resistor(0.69, 139, 2, ("gd_g", "vss")),
+        resistor(0.69, 90, 2, ("cas_mid", "cas_low")),
+        resistor(0.69, 109, 2, ("casd_mid", "casd_low")),
+        resistor(0.69, 9.8, 1, ("pt_s", "vss")),
+    ])
+
+    # decoupling on one vss plate
+    rows.append([capacitor(11, "dly_rc", gap=0.0), capacitor(22, "vga"), capacitor(22, "vgb"),
+                 capacitor(32, "vgd")])
+    return rows
+
+
+def channel_height(nets):
+    widths = [SUPPLY_TRACK if net in SUPPLIES else TRACK for net in nets]
+    return max(2.0, 2.0 + sum(widths) + TRACK_SPACE * max(0, len(widths) - 1))
+
+
+def bpa_bias():
+    cell = layout.create_cell("bpa_bias")
+
+    # rows at y = 0, each in a cell of its own
+    drawn = []
+    for index, entries in enumerate(bias_rows()):
+        row, terminals = draw_row(f"bias_row{index}", entries)
+        drawn.append((row, terminals))
+
+    # nets that need a wire: ports, and nets with two or more terminals
+    places, channels = {}, {}
+    for index, (_, terminals) in enumerate(drawn):
+        for net, side, x, _, _ in terminals:
+            places.setdefault(net, set()).add((side, index, round(x, 3)))
+            channels.setdefault(net, set()).add((side, index))
+    wired = {net for net in places if net in PORTS or len(places[net]) > 1}
+    bussed = sorted(net for net in wired if net in PORTS or len(channels[net]) > 1)
+
+    # tracks of each channel, supplies next to the devices
+    def tracks(side, index):
+        nets = sorted({t[0] for t in drawn[index][1] if t[1] == side and t[0] in wired},
+                      key=lambda net: (net not in SUPPLIES, net))
+        return nets
+
+    # stack rows and channels upwards
+    track_y = {}
+    level = 0.0
+    for index, (row, terminals) in enumerate(drawn):
+        below = tracks("sd", index)
+        height = channel_height(below)
+        bounds = row.bbox()
+        offset = level + height - bounds.bottom / 1000
+        y = offset + bounds.bottom / 1000 - 1.0
+        for net in below:
+            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+            track_y[("sd", index, net)] = (y - width / 2, width)
+            y -= width + TRACK_SPACE
+        cell.insert(db.CellInstArray(row.cell_index(), db.Trans(0, nm(snap(offset)))))
+        top = offset + bounds.top / 1000
+        above = tracks("gate", index)
+        y = top + 1.0
+        for net in above:
+            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+            track_y[("gate", index, net)] = (y + width / 2, width)
+            y += width + TRACK_SPACE
+        drawn[index] = (row, terminals, offset)
+        level = top + channel_height(above)
+
+    # bus lines left of the rows, one per net
+    bus_x = {}
+    x = -2.0
+    for net in bussed:
+        width = SUPPLY_BUS if net in SUPPLIES else BUS
+        bus_x[net] = (x - width, x)
+        x -= width + 0.4
+
+    # drops from terminals to their tracks
+    spans = {}
+    for index, (row, terminals, offset) in enumerate(drawn):
+        for net, side, x, y, metal in terminals:
+            if net not in wired:
+                continue
+            centre, width = track_y[(side, index, net)]
+            y += offset
+            if metal == "met1":
+                end = centre - 0.16 if side == "sd" else centre + 0.16
+                box(cell, "met1", x - 0.13, y, x + 0.13, end)
+                box(cell, "via", x - 0.075, centre - 0.075, x + 0.075, centre + 0.075)
+            else:
+                box(cell, "met3", x - 0.2, y, x + 0.2, centre - 0.2)
+                box(cell, "via2", x - 0.1, centre - 0.1, x + 0.1, centre + 0.1)
+            left, right = spans.get((side, index, net), (x, x))
+            spans[(side, index, net)] = (min(left, x), max(right, x))
+
+    # tracks in met2, out to the bus where the net has one
+    reach = {}
+    for (side, index, net), (left, right) in spans.items():
+        centre, width = track_y[(side, index, net)]
+        if net in bus_x:
+            bus_left, bus_right = bus_x[net]
+            box(cell, "met2", bus_left, centre - width / 2, right + 0.3, centre + width / 2)
+            cuts(cell, "via2", bus_left + 0.1, centre - width / 2 + 0.07, bus_right - 0.1,
+                 centre + width / 2 - 0.07)
+            low, high = reach.get(net, (centre, centre))
+            reach[net] = (min(low, centre - width / 2), max(high, centre + width / 2))
+        else:
+            box(cell, "met2", left - 0.3, centre - width / 2, right + 0.3, centre + width / 2)
+
+    # bus lines and port labels
+    for net, (low, high) in reach.items():
+        left, right = bus_x[net]
+        box(cell, "met3", left, low, right, high)
+        if net in PORTS:
+            middle = (low + high) / 2
+            label(cell, "met3", net, left, middle - 0.5, right, middle + 0.5)
+
+    cell.flatten(True)
+    return cell
+
+
+if __name__ == "__main__":
+    wanted = sys.argv[1:] or ["bpa_drv", "bpa_out", "bpa_bias"]
+    for name in wanted:
+        print(f"drawing {name}")
+        write(globals()[name](), name)
