@@ -163,3 +163,52 @@ mu_robust stays in signoff/pending with its best figure at the chosen design.
 - **The self-test bench took 7 minutes** at a 15 ps step. The step count is set by the truncation
   error, not the step limit. With reltol 3e-3 and trtol 20 it takes about 220 s at tt, still
   above its 120 s budget.
+
+## Self-test thresholds
+
+- **The high threshold sat on the back-off reading at ff_cold.** With the PTAT driver current
+  the back-off reading at 6 dBm of drive reached 256 mV at ff_cold with IREF 10% high, against
+  a high trip point of 242 mV. The resistor went from 88 to 114 kohm, midway in dB between the
+  highest back-off and the lowest full reading, which leaves 2.1 dB on each side (Corner tables,
+  Self-test readings and thresholds).
+
+## Records and time steps
+
+- **A 40 ns pout record could not be decided.** Its three last windows still rose with a ratio
+  of 1.38. At 120 ns with a uniform 6 ps step every corner is settled (0.011 dB at most). Steps
+  of 8 to 12 ps let the step control take over, and the window values became too noisy to
+  extrapolate at the cold corners. 6 ps against 3 ps at tt moved the output by 0.011 dB and the
+  VDDPA current by 0.065% (tests/test_timestep.py).
+- **Settled levels failed on noise.** Where both window-to-window differences lie under 1.1 mdB
+  (0.027%), their ratio is noise, and the change still to come is taken as that of a 100 ns
+  approach, 18.5 times the last difference, which stays inside the limits.
+- **The back-off levels were shorter than three windows.** They are 45 ns each now, with five
+  levels from -8 to 6 dBm, and the two around 7 dBm are settled at every corner.
+- **The detector levels are not all settled.** At 45 ns a level, 3 or 4 of the 7 still have 0.035
+  to 0.067 dB to come. The gate feeds and the cascode's bias settle with 20 to 60 ns.
+- **wrdata repeated time stamps.** With seven digits, a 1.65 us self-test record with steps
+  under 0.1 ps wrote the same time twice, and the reader refused it. Every deck writes ten
+  digits.
+- **The loosened tolerances of the self-test bench move no figure.** Against the default
+  tolerances at tt, the readings moved by 0.05 dB, the settle times by 0.4 ns and the threshold
+  drops by 0.25%, and PASS and RESULT were the same. The default run took about 10 minutes.
+
+## Crossings
+
+The bias network's shortest bench at the crossings (ss at -20 C with both supply ends, ff at
+85 C with low supplies and either resistor corner, ff at -20 C with low supplies, ss at 85 C
+with high supplies, tt with resistors high and low) keeps the DAC steps within 0.19 mA of
+1 mA a code and the back-off class-A current at 2.30 to 2.49 mA. Before the DAC was cascoded,
+ss at 85 C with high supplies gave 0.81 mA of step error. The RF crossings are in the corner
+tables. The back-off PAE at ff, 85 C, 3.0 V and low resistors is 7.27%, because the back-off
+gain there is lowest and 7 dBm needs +1.8 dBm of drive.
+
+## Layout
+
+- **The first extraction of bpa_drv and bpa_out detuned the amplifier.** The drawn bpa_out adds
+  0.92 pF on X, 0.66 pF on the drain and 0.35 pF on drvo, and bpa_drv 0.09 pF more on drvo. On
+  the extracted netlists the full-mode output fell to 16.87 dBm at ss_hot and the least mu to
+  0.95 to 0.97 at every corner. Retuning the driver coil to 5 nH and the choke to 2.9 nH gave
+  back the output (17.95 dBm) but not mu (0.925 at ss_cold). The capacitance on X comes from the
+  ten met3 tracks that join MA and MB to MC over the whole array. The locked rows stay on the
+  schematic until the output stage is drawn again with a shorter X.
