@@ -598,7 +598,7 @@ def draw_fet(row, entry, x, terminals):
                  pmos=kind.startswith("pfet"), marks=False)
     strips = device["strips"]
 
-    # dummies: outer strip, gate pad and inner strip in one piece of met1
+    # join each dummy's outer strip, gate pad and inner strip in met1
     pad = (-0.72, -0.35)
     if sides[0] == "d":
         box(row, "met1", strips[0] - 0.13, pad[0], strips[1] + 0.13, pad[1])
@@ -668,6 +668,20 @@ DRAW = {"nfet": draw_fet, "pfet": draw_fet, "nfet_hv": draw_fet, "pfet_hv": draw
         "ntap": draw_tap, "ptap": draw_tap, "res": draw_resistor, "cap": draw_capacitor}
 
 
+STRIP = (-1.65, -1.2)
+
+
+def tap_strip(cell, x1, x2, ntap, thick):
+    """A tap under a whole row, with licon and li only, so that met1 drops cross it."""
+    y1, y2 = STRIP
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm" if ntap else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    if thick:
+        box(cell, "hvi", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+
 def draw_row(name, entries):
     """Draw one row at y = 0 in a cell of its own and list its terminals."""
     row = layout.create_cell(name)
@@ -679,23 +693,36 @@ def draw_row(name, entries):
         placed.append((entry, x, x + length, height))
         x += length
 
-    # wells, one for each run of entries on the same net
+    # tap strips under the devices, in li, joined to the tap entries
     runs = []
     for entry, left, right, height in placed:
-        if runs and entry["well"] and runs[-1][0] == entry["well"]:
+        if entry["kind"] in ("res", "cap"):
+            continue
+        net = entry["well"] or "substrate"
+        hv = entry["kind"].endswith("hv") or entry.get("thick", False)
+        if runs and runs[-1][0] == net and runs[-1][4] == hv:
             runs[-1][2] = right
             runs[-1][3] = max(runs[-1][3], height)
-        elif entry["well"]:
-            runs.append([entry["well"], left, right, height, entry["kind"].endswith("hv")
-                         or entry.get("thick", False)])
-    for net, left, right, height, thick in runs:
-        margin = 0.6 if thick else 0.45
-        box(row, "nwell", left - margin, -margin, right + margin, height + 0.72 + margin)
+            runs[-1][5].append((entry, left))
+        else:
+            runs.append([net, left, right, height, hv, [(entry, left)]])
+    for net, left, right, height, hv, members in runs:
+        tap_strip(row, left, right, net != "substrate", hv)
+        for entry, x in members:
+            if entry["kind"] in ("ntap", "ptap"):
+                box(row, "li", x + 0.04, STRIP[0] + 0.04, x + 0.56, 0.2)
+
+    # wells, one for each run of entries on the same net
+    for net, left, right, height, hv, _ in runs:
+        if net != "substrate":
+            margin = 0.6 if hv else 0.45
+            box(row, "nwell", left - margin, STRIP[0] - margin, right + margin,
+                height + 0.72 + margin)
 
     # thick oxide marks
     thick = [p for p in placed if p[0]["kind"].endswith("hv") or p[0].get("thick")]
     if thick:
-        box(row, "hvi", min(p[1] for p in thick) - 0.7, -1.2,
+        box(row, "hvi", min(p[1] for p in thick) - 0.7, STRIP[0] - 0.7,
             max(p[2] for p in thick) + 0.7, max(p[3] for p in thick) + 1.5)
     nfets = [p for p in placed if p[0]["kind"] == "nfet_hv"]
     if nfets:
@@ -746,7 +773,6 @@ def bias_rows():
     rows.append([
         substrate_tap(gap=0.0),
         fet("nfet", 2, 2, ["vss", "vbn"], "vbn", gap=1.2),
-        fet("nfet", 5, 0.15, ["vss", "rep_x"], "vga"),
         fet("nfet", 1, 0.15, ["vss", "vga"], "en_n"),
         fet("nfet", 1, 0.15, ["vss", "ibdrv"], "en_n"),
         fet("nfet", 1, 0.8, ["vss", "vgb"], "gb_off"),
@@ -766,11 +792,11 @@ def bias_rows():
     stacks += [("fd_n", "fd_s", "full", "dly"), ("bod_n", "bod_s", "en", "fd_n")]
     for out, middle, top, bottom in stacks:
         logic.append(fet("nfet", 2, 0.15, [out, middle], top))
-        logic.append(abut(fet("nfet", 2, 0.15, [middle, "vss"], bottom)))
+        logic.append(fet("nfet", 2, 0.15, [middle, "vss"], bottom))
     for out, gate in (("full", "full_n"), ("dly_n", "dly_rc"), ("dly", "dly_n")):
         logic.append(fet("nfet", 1, 0.15, ["vss", out], gate))
     logic.append(fet("nfet", 1, 0.15, ["vss", "gb_off"], "full"))
-    logic.append(abut(fet("nfet", 1, 0.15, ["gb_off", "vss"], "dly")))
+    logic.append(fet("nfet", 1, 0.15, ["gb_off", "vss"], "dly"))
     logic.append(substrate_tap())
     rows.append(logic)
 
@@ -784,9 +810,9 @@ def bias_rows():
     pairs += [(f"bit{k}_n", "full", f"b{k}") for k in range(4)]
     for out, first, second in pairs:
         logic.append(fet("pfet", 2, 0.15, ["vdd18", out], first, well="vdd18"))
-        logic.append(abut(fet("pfet", 2, 0.15, [out, "vdd18"], second, well="vdd18")))
+        logic.append(fet("pfet", 2, 0.15, [out, "vdd18"], second, well="vdd18"))
     logic.append(fet("pfet", 4, 0.15, ["vdd18", "nor_gb_s"], "full", well="vdd18"))
-    logic.append(abut(fet("pfet", 4, 0.15, ["nor_gb_s", "gb_off"], "dly", well="vdd18")))
+    logic.append(fet("pfet", 4, 0.15, ["nor_gb_s", "gb_off"], "dly", well="vdd18"))
     logic.append(well_tap("vdd18"))
     rows.append(logic)
 
@@ -846,15 +872,16 @@ def bias_rows():
     mirror.append(well_tap("vdd18"))
     rows.append(mirror)
 
-    # thick cascodes and replicas on vss
+    # thick cascodes, and the class-A replica beside its own
     rows.append([
         substrate_tap(thick=True, gap=0.0),
         fet("nfet_hv", 4, 0.5, ["sink_ppa_c", "pbpa"], "vdd18", gap=1.5),
         fet("nfet_hv", 4, 0.5, ["sink_casd_c", "casd_gate"], "vdd18"),
-        fet("nfet_hv", 10, 0.5, alternate("rep_x", "vga", 5), "vcas_rep"),
         fet("nfet_hv", 4, 0.5, ["cas_mid", "cas_top"], "cas_top"),
         fet("nfet_hv", 4, 0.5, ["casd_mid", "casd_top"], "casd_top"),
-        substrate_tap(thick=True, gap=1.5),
+        fet("nfet_hv", 10, 0.5, alternate("vga", "rep_x", 5), "vcas_rep"),
+        fet("nfet", 5, 0.15, ["rep_x", "vss"], "vga", gap=3.0),
+        substrate_tap(),
     ])
 
     # VDDPA mirror, then the shift and follower devices each in their own well
@@ -985,6 +1012,8 @@ def bpa_bias():
     # bus lines and port labels
     for net, (low, high) in reach.items():
         left, right = bus_x[net]
+        if high - low < 1.0:
+            low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
         box(cell, "met3", left, low, right, high)
         if net in PORTS:
             middle = (low + high) / 2
