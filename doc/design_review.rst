@@ -67,8 +67,10 @@ the failing case, its severity, the fix taken and the run that covers it.
      - CI time has no budget.
      - medium
      - Each bench has a run budget and a chosen step.
-     - CI prints its wall time. The top bench takes about 220 s at tt, above its 120 s
-       budget, and the half-step comparison case is not written yet.
+     - CI prints its wall time. tests/test_timestep.py compares pout at 6 ps and 3 ps. The
+       self-test bench's loose tolerances were compared once with the defaults at tt and moved
+       no figure by more than 0.05 dB (design notes, Records and time steps). pout, backoff and
+       top run over their budgets.
    * - R9
      - The low threshold is as small as the comparator's offset.
      - medium
