@@ -92,16 +92,10 @@ def to_come(data, t_end=None, t_begin=None, where="record", required=True):
             "ipa": settling.mean_to_come_pct(t, data["i(v.xb.vspa)"], F0, t_end, t_begin),
         }
     except MeasurementError as error:
+        print(f"{where}: change still to come undecided: {error}", flush=True)
         if required:
-            undecided(where, error)
-        else:
-            print(f"{where}: change still to come undecided: {error}", flush=True)
+            UNDECIDED.append(f"{where} ({error})")
         return None
-
-
-def undecided(where, error):
-    print(f"{where}: change still to come undecided: {error}", flush=True)
-    UNDECIDED.append(f"{where} ({error})")
 
 
 def finish():

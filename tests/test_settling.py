@@ -6,19 +6,12 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError, settling
+from waveforms import random_times
 
 F0 = 1.9e9
 PERIOD = 1 / F0
 SPAN = settling.WINDOW_CYCLES * PERIOD
 TAU = 25e-9
-
-
-def random_times(duration, points_per_cycle, seed):
-    rng = np.random.default_rng(seed)
-    count = int(1.2 * duration / PERIOD * points_per_cycle) + 1
-    steps = rng.uniform(0.3, 1.7, size=count) * PERIOD / points_per_cycle
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(t[t < duration - 0.3 * PERIOD / points_per_cycle], duration)
 
 
 def window_mean_of_decay(t_from, t_to, tau):
