@@ -1,13 +1,23 @@
 # birange-pa build targets
 
+SHELL    := /bin/bash
 IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 BUILD    := build
 CONFIG   := signoff/birange_pa.toml
-BENCHES  := pout backoff stab modestep detector iq bias cmp top
+BENCHES  := pout backoff stab modestep detector iq bias cmp top model seqreset seqbench flow
+CORNERS  := tt,ss_hot,ss_cold,ff_cold
 JOBS     ?= $(shell nproc)
+TOOLS    := signoff ngspice iverilog verilator openvaf yosys openroad sta magic netgen
 
-.PHONY: rtl test typical law layout extracted check
+.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots
+
+# Python packages and tools that every target needs
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in $(TOOLS); do \
+	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed"; exit 1; }; \
+	done
 
 rtl: $(BUILD)/rtl/bpa_seq.vvp
 
@@ -15,18 +25,20 @@ $(BUILD)/rtl/bpa_seq.vvp: rtl/bpa_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
 
-# unit tests of the measurement package, and the time-step test of the pout bench,
-# which runs on the drawn blocks' extracted netlists
-test: extracted
-	python3 -m pytest -v -s tests
+# unit tests of the measurement package and the model's fit, and the time-step test of
+# the pout bench, which runs on the drawn blocks' extracted netlists
+PYTEST := python3 -m pytest -v -s tests
+test: setup extracted
+	$(PYTEST)
 
-# every bench of the amplifier at the typical corner, on the extracted netlists of
-# the drawn blocks and the schematics of the rest
-typical: rtl extracted
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt | head -n 1 | tr ',' '\n' || exit 1; \
-	done
+# every bench once at tt without mismatch samples, on the extracted netlists of the drawn
+# blocks and the schematics of the rest, then the table of the rows
+typical: setup rtl extracted
+	@echo "== every bench at tt, log in $(BUILD)/typical.log"
+	@set -o pipefail; \
+	  signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/typical 2>&1 \
+	  | tee $(BUILD)/typical.log | sed -nu 's/^\([a-z]*\) tt: .*/   \1 done/p'
+	@python3 benches/typical_table.py $(BUILD)/typical.log
 
 # refit the fixed detector law from a typical detector run
 law: extracted
@@ -47,10 +59,41 @@ extracted: layout
 	  python3 layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 
-# what CI runs
-check: rtl extracted test
+# what CI runs: the pytest cases and the small configurations beside the amplifier's
+check: setup rtl extracted
+	@$(MAKE) --no-print-directory -j 3 --output-sync=line pytest signoff-blocks signoff-amplifier
+
+pytest:
+	$(PYTEST)
+
+signoff-amplifier:
+	@echo "== signoff run $(CONFIG)"
+	@signoff run $(CONFIG) -j $(JOBS)
+
+signoff-blocks:
 	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
+	  signoff run $$config -j 2 || exit 1; \
 	done
+
+# corner runs of the stab and detector benches, and the datasheet's plots from them
+datasheet-plots: setup extracted
+	signoff sim $(CONFIG) stab detector --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/datasheet
+	python3 doc/plot_datasheet.py $(BUILD)/datasheet/spec
+	$(PYTHON_EXE) layout/plot_core.py
+
+# model sweeps: the model bench at every corner, two at a time, then the fitted model over drive
+# and band into doc/model_*.csv and doc/model_*.png, and the tt fit into model/params_tt.json.
+# A corner whose bench fails leaves no parameters, which the sweep records as a miss and fails on.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+.PHONY: model-sweeps
+
+model-sweeps: extracted
+	-$(MAKE) -k -j2 $(addprefix model-fit-,$(MODEL_CORNERS))
+	python3 model/sweeps.py $(MODEL_CORNERS)
+
+model-fit-%:
+	rm -rf $(BUILD)/model/$*
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out $(BUILD)/model/$*
