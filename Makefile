@@ -14,7 +14,7 @@ TOOLS    := signoff ngspice iverilog verilator openvaf yosys openroad sta magic 
 
 # Python packages and tools that every target needs
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@for tool in $(TOOLS); do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed"; exit 1; }; \
 	done
@@ -34,10 +34,9 @@ test: setup extracted
 # every bench once at tt without mismatch samples, on the extracted netlists of the drawn
 # blocks and the schematics of the rest, then the table of the rows
 typical: setup rtl extracted
-	@echo "== every bench at tt, log in $(BUILD)/typical.log"
-	@set -o pipefail; \
-	  signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/typical 2>&1 \
-	  | tee $(BUILD)/typical.log | sed -nu 's/^\([a-z]*\) tt: .*/   \1 done/p'
+	@echo "== every bench at tt without mismatch samples, -j $(JOBS); this takes several minutes"
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/typical \
+	  > $(BUILD)/typical.log 2>&1; echo "== signoff sim exited with $$?, its log is $(BUILD)/typical.log"
 	@python3 benches/typical_table.py $(BUILD)/typical.log
 
 # refit the fixed detector law from a typical detector run
@@ -78,8 +77,10 @@ signoff-blocks:
 	done
 
 # corner runs of the stab and detector benches, and the datasheet's plots from them
+# signoff sim exits 1 while a pending row misses; the plots need only the runs, and fail
+# where one is missing.
 datasheet-plots: setup extracted
-	signoff sim $(CONFIG) stab detector --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/datasheet
+	-signoff sim $(CONFIG) stab detector --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/datasheet
 	python3 doc/plot_datasheet.py $(BUILD)/datasheet/spec
 	$(PYTHON_EXE) layout/plot_core.py
 

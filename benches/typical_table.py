@@ -3,7 +3,8 @@
 
     python3 benches/typical_table.py build/typical.log
 
-The verdicts are signoff's own, read from its 'row' lines; nothing is judged here.
+The verdicts are signoff's own, read from its 'row' lines; nothing is judged here. A row that
+gave no figure fails the table, and so does a row of the configuration that the log lacks.
 """
 
 import re
@@ -13,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff/birange_pa.limits.toml", ROOT / "signoff/birange_pa.toml"]
+PENDING = ROOT / "signoff/pending"
 
 AMPLIFIER = "extracted drv, out, bias; schematic det, cmp"
 SOURCES = {
@@ -52,8 +54,8 @@ def read_log(path):
             continue
         measured = MEASURED.match(line)
         if measured:
-            name, verdict, _, value, unit, limit, corner = measured.groups()
-            results[name] = (limit, f"{value} {unit}".strip(), verdict)
+            name, verdict, schematic, value, unit, limit, corner = measured.groups()
+            results[name] = (limit, f"{value} {unit}".strip(), verdict + (schematic or ""))
             continue
         unmeasured = UNMEASURED.match(line)
         if unmeasured:
@@ -69,6 +71,7 @@ def main():
         raise SystemExit("usage: typical_table.py LOG")
     specs = rows()
     results = read_log(sys.argv[1])
+    pending = {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip()}
     if not results:
         raise SystemExit("typical_table: the log holds no row")
 
@@ -83,7 +86,13 @@ def main():
         limit, figure, verdict = results[name]
         if spec.get("stretch"):
             verdict += " (stretch)"
+        if f"birange_pa:spec:{name}" in pending:
+            verdict += ", pending"
         print(f"| {name} | {limit} | {figure} | {verdict} | {SOURCES.get(bench, bench)} |")
+
+    print()
+    print("signoff says 'on the schematic' of a row whose bench holds any block that is not drawn "
+          "(bpa_det and bpa_cmp are schematics).")
 
     # List the rows that this run leaves out
     left_out = [name for name, spec in specs.items() if name not in results]
@@ -97,6 +106,9 @@ def main():
         print("Left out without mismatch samples (make check judges them): " + ", ".join(sampled))
     if other:
         raise SystemExit("typical_table: rows with no verdict in the log: " + ", ".join(other))
+    unmeasured = [name for name, (_, _, verdict) in results.items() if verdict.startswith("not measured")]
+    if unmeasured:
+        raise SystemExit("typical_table: rows that gave no figure: " + ", ".join(unmeasured))
 
 
 if __name__ == "__main__":

@@ -23,7 +23,8 @@ the failing case, its severity, the fix taken and the run that covers it.
      - 50 ohm res_high_po termination at the M1 gate, a current sink that fixes the driver's
        mean current, a 175 ohm drvo shunt, coupling caps sized for about 0.9 V on the gates.
      - pout prints drvo_pk_v, m1_vgs_pk_v, idrv_ma and the worst device beside vox_thin_v.
-       The sweep to 7 dBm at ff_cold and ss_hot has not been run yet.
+       The drive sweep to 7 dBm at ff_cold and ss_hot is in the corner tables (Full-mode drive
+       sweep).
    * - R2
      - A switch on gB conducts below ground and detunes the interstage.
      - high
@@ -37,20 +38,23 @@ the failing case, its severity, the fix taken and the run that covers it.
      - The driver's saturated output follows the mode through its current (100 uA and
        70 uA of ibdrv). The thresholds are placed from the readings.
      - backoff prints pout_6dbm_dbm and drvo_6dbm_v, top prints both readings. The
-       four-corner table is not made yet.
+       four-corner table is in the corner tables (Self-test readings and thresholds).
    * - R4
      - vcas is switched by EN and is still low when the sequencer samples.
      - high
      - vcas and vcasd are always up, and EN and MODE act only on vga, vgb and ibdrv. The
        sequencer waits 6 clocks a step behind its two-flop synchroniser.
      - top prints vcas and vcasd at each sample instant and the settle time of CLO and CHI.
+       seqbench checks against the model that each step lasts 6 clocks and that CLO and CHI
+       have settled when they are sampled.
    * - R5
      - The thresholds follow res_high_po while the reading does not.
      - high
      - Thresholds are IREF currents in res_high_po, one resistor each, to be re-placed from the
        four-corner table.
      - top prints the readings in dBm and the threshold drops, cmp prints the trip points. The
-       IREF runs at 0.9 and 1.1 of nominal have not been made.
+       runs at 0.9 and 1.1 of nominal IREF are in the corner tables (Self-test readings and
+       thresholds).
    * - R6
      - The back-off DC budget does not close, and a code-following back-off current raises iq.
      - high

@@ -32,7 +32,7 @@ def run_label():
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no",
-                            "cells", "layout", "top", "benches"],
+                            "cells", "layout", "top", "benches/board.sp", "benches/stab.sp", "benches/detector.sp"],
                            capture_output=True, text=True, check=True).stdout.strip()
     return f"make datasheet-plots at {commit}" + (" with local changes" if dirty else "")
 

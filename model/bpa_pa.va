@@ -35,9 +35,9 @@ module bpa_pa(rfin, rfout, vddpa, vdd18, en, mode, vdet, vdetr, vss);
     parameter real iq_full = 14.597e-3;
     parameter real a1_full = 0.065619;
     parameter real a2_full = 0.25237;
-    parameter real iq_back = 3.4614e-3;
-    parameter real a1_back = 0.16417;
-    parameter real a2_back = -0.089358;
+    parameter real iq_back = 3.7098e-3;
+    parameter real a1_back = 0.15345;
+    parameter real a2_back = 2.5017e-05;
     parameter real ipa_off = 0.23251e-3;
 
     // VDD18 current

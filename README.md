@@ -68,16 +68,54 @@ Rows still open are listed, with their figures, in signoff/pending, which CI pri
 corner tables in doc/ give the self-test readings against the thresholds, the drive sweep to
 7 dBm and the crossings of the specification's ranges.
 
+## Model, sequencer and flow
+
+The Verilog-A model model/bpa_pa.va stands for the IP with its application circuit between the
+board's 50 ohm planes (ports rfin, rfout, vddpa, vdd18, en, mode, vdet, vdetr, vss). It holds a
+band-pass input, a smooth saturation law in each mode, the supply currents against output power
+and the detector law, and its parameters are fitted at each corner from runs of the transistor
+amplifier by the model bench. The datasheet (doc/datasheet.md) gives its equations, its fitted
+parameters, its sweeps and its limits. The sequencer runs in Icarus (reset test and whole-IP
+bench), in Verilator against the model through d_cosim (self-checking bench), and through the
+kit's stock OpenROAD flow with sky130_fd_sc_hd.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| model against transistors, full-mode output at 6 dBm, dB | 0.5 max | 0.005 | 0.009 | 0.015 | 0.003 | `make model-sweeps` at b9fc1ca |
+| model's detector law against the fixed law, 7 to 17 dBm, dB (project) | 2 max | 0.05 | 0.17 | 0.38 | 0.04 | same |
+| sequencer outputs unknown after reset, Icarus | 0 max | 0 | - | - | - | `make typical` at b9fc1ca |
+| failures of the self-checking bench, Verilator with the model | 0 max | 0 | - | - | - | same |
+| route DRC and antenna violations, OpenROAD | 0 max | 0 | - | - | - | same |
+| worst setup slack, slow and fast corners, 5% derate, ns | 0 min | 4.40 | - | - | - | same |
+| worst hold slack, slow and fast corners, 5% derate, ns | 0 min | 0.145 | - | - | - | same |
+
+The model rows compare the model with the transistors of the table above (the extracted drawn
+blocks with the schematics of bpa_det and bpa_cmp). The sequencer's rows have no corner; the
+flow's own slow and fast corners are set in its script. Planted faults, each a slip that
+signoff applies to a copy and must see caught: bit 3 of the class-A DAC gated by EN (back-off
+quiescent current), a via missing in bpa_drv's layout (LVS), the detector's lower divider cap
+drawn too small (the model's detector law) and a self-test step one clock short (the
+self-checking bench).
+
 ## Using the project
 
-You need the SKY130 PDK under $PDK_ROOT, ngspice 45, Icarus Verilog and the `signoff` command.
-signoff is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is
-signed off. The Python packages are in requirements.txt.
+You need the SKY130 PDK under $PDK_ROOT, ngspice 45, OpenVAF, Icarus Verilog, Verilator,
+Yosys, OpenROAD with its flow scripts in $FLOW_HOME, Magic, Netgen, KLayout and the `signoff`
+command. signoff is the project's sign-off tool, and only a run whose last line reads
+SIGNOFF PASS is signed off. Two commands do everything, and each installs the Python packages
+of requirements.txt first and stops if a tool is missing:
 
 | command | what it does |
 |---|---|
-| `make typical` | runs every bench of the amplifier at tt and prints its figures |
-| `make check` | the test command: builds the RTL, the GDS of the drawn blocks and their extracted netlists (fingers merged), runs the pytest cases and `signoff run` on each configuration |
+| `make typical` | builds the RTL, the GDS of the drawn blocks and their extracted netlists, runs every bench once at tt without mismatch samples, and ends with a table of each row, its limit, the figure, met or missed, and the figure's source |
+| `make check` | the test command that CI runs: the same build, then the pytest cases and `signoff run` on each configuration, with every corner, mismatch sample and planted fault |
+
+Other targets serve design work:
+
+| command | what it does |
+|---|---|
+| `make model-sweeps` | fits the model at the four corners and sweeps it over input power and the band into doc/ |
+| `make datasheet-plots` | runs the stab and detector benches at the four corners and draws doc/gain_mu.png, doc/detector.png and doc/core.png |
 | `make law` | refits the fixed detector law from a detector run at tt |
 
 `signoff sim signoff/birange_pa.toml BENCH --corner tt` runs one bench at one corner.
@@ -90,11 +128,13 @@ signed off. The Python packages are in requirements.txt.
 | layout/ | bpa_layout.py, which draws bpa_drv, bpa_out and bpa_bias into build/gds with klayout.db; merge_fingers.py, which writes each extracted transistor's fingers as one device into build/merged; plot_core.py, the generator of doc/core.png |
 | top/ | bpa_analog.sp, the assembly with pad loads and the estimated loads of the routing between the blocks |
 | rtl/ | bpa_seq.sv, the self-test sequencer |
-| benches/ | the ngspice decks, board.sp (the off-core coils, trap, match and tester load), seq_cosim.sp and the post scripts |
+| model/ | bpa_pa.va, the Verilog-A model; fit.py and model_bench.py, its fit and the model bench; sweeps.py, the generator of the sweeps in doc/; params_tt.json, the tt fit |
+| flow/ | run_flow.sh, the OpenROAD flow of the sequencer with its configuration, constraints and slack script |
+| benches/ | the ngspice decks, board.sp (the off-core coils, trap, match and tester load), seq_cosim.sp and the post scripts; the sequencer's reset test (seqreset) and self-checking bench (seqbench); typical_table.py, the results table of `make typical` |
 | measure/ | the measurement package and the fixed detector law with its generator |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, cases/ and faults/ |
-| doc/ | design_review.rst, design-notes.md, corner-tables.md and core.png, the drawn core |
+| doc/ | datasheet.md with its plots and their generator plot_datasheet.py, the model's sweeps (CSV and PNG), design_review.rst, design-notes.md, corner-tables.md and core.png, the drawn core |
 
 ## Board
 

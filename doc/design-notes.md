@@ -169,6 +169,15 @@ backwards.
 - **The self-test bench took 7 minutes** at a 15 ps step. The step count is set by the truncation
   error, not the step limit. With reltol 3e-3 and trtol 20 it takes about 220 s at tt, still
   above its 120 s budget.
+- **vlnggen names its library after a .v source only.** With a .sv wrapper it wrote a hidden
+  file called .so. The Verilator wrapper of the sequencer's bench is therefore benches/seq_vl.v.
+- **vlnggen exits 0 when Verilator fails.** The bench takes a missing seq_vl.so as the failure.
+- **An OSDI instance takes no model parameter.** ngspice rejected g_full and g_back on the
+  instance line ("unknown parameter"), so the dead-stage case of the sequencer's bench sets them
+  on its own .model card.
+- **The first model defaults failed the good part.** Hand-set defaults gave readings of 286 mV in
+  full mode and 106 mV in back-off, and FULL failed at the 379 mV threshold. The defaults are now
+  the tt fit of model/params_tt.json, and a pytest case holds them equal.
 
 ## Self-test thresholds
 
@@ -271,3 +280,42 @@ in signoff/pending.
   signoff/bpa_drv.toml (a check that cannot run fails). Six runs of the same configuration on
   the same clone right after passed. A crash of the same kind is reported against Magic under
   the title "Segfault setting DRC style". Nothing in the layout was changed for it.
+
+## Model
+
+- **Gear integration lost 0.08 dB in the model's input resonator.** At a 10 ps step the compiled
+  model read 0.08 dB under its own law at 6 dBm, because gear damps a lossless resonance. The
+  model's decks use trapezoidal integration and agree with the law within 0.02 dB (a pytest case
+  checks it). The transistor decks keep gear.
+- **A negative power term let the back-off current fall past the fitted drive.** The first fit
+  gave a2_back = -0.089 A/W, which fitted the levels up to 6 dBm a little better but makes the
+  VDDPA current fall once the model is driven past them. The current law is now fitted with every
+  coefficient held at zero or above, and a2_back came out at 2.5e-5 A/W. The residual at tt went
+  from 0.30 to 0.29 mA. Back-off PAE still falls below zero at 10 dBm of drive in the sweep,
+  because back-off output saturates near 9.5 dBm, under the drive itself.
+- **Back-off gains about 1 dB with drive at small signal** (8.9 dB from the .ac run, 9.8 dB at
+  -12 dBm). The saturation law cannot expand, so the back-off compression fit is off by up to
+  0.25 dB. One detector law serves both modes and is off by up to 0.43 dB of reading.
+- **A pout fault through the detector was not caught.** A divider cap ten times too large
+  (2.5 pF on RFOUT) moved full-mode output by only 0.2 dB at ss_hot, because the choke and the
+  drain capacitance absorb it. The circuit fault that moves a figure of the model is therefore a
+  lower divider cap that is too small, which the model's detector law shows at 4.8 dB from the
+  datasheet's law at tt (0.05 dB without it).
+
+## Sequencer flow
+
+- **Yosys recodes the step register to one-hot** and drops the DONE bit, so the binary encoding
+  of the RTL is not the one built. The select of the EN and MODE pass-through is still a single
+  flop output, so it stays free of glitches.
+- **The stock flow buffers every signal port** with clkdlybuf4s15_1 (about 0.33 ns at the slow
+  corner), which costs nothing at 72 ns.
+- **The flow's SPEF comes from the platform's nominal extraction rules**, and the clock tree's
+  dummy load clkload0 is the only unannotated driver (it drives nothing). The setup figure is
+  set by the 5 ns bound on the asynchronous inputs; the worst clocked path has 35.7 ns of slack.
+
+## CI time
+
+- **The new benches took CI past 30 minutes in estimate.** The model bench adds about 75 s a
+  corner and its fault four more runs. `make check` now runs the pytest cases and the three block
+  configurations beside the amplifier's configuration, which is CPU-bound on 8 cores, instead of
+  before it.

@@ -1,0 +1,293 @@
+# birange-pa datasheet
+
+birange-pa is a two-mode 1.9 GHz power amplifier for the transmitter of a DECT handset on
+SKY130. In full mode it delivers 17 dBm or more from 6 dBm of drive. In back-off mode it sits
+near 7 dBm and keeps 8% or more of power-added efficiency. The output stage is a class-A
+nfet_01v8 (MA) and a class-B nfet_01v8 (MB) in parallel under one g5v0d10v5 cascode (MC). The
+mode changes their bias only, so nothing is switched in the signal path. A source-follower
+detector gives a DC reading of the output power, and a window comparator with a small
+sequencer gives a self-test that a production tester reads from three result bits.
+
+## Block diagram
+
+```
+ board                                   IP                                         board
+ 50R -[Lin]- RFIN -Cin-+- M1 -- M2 --- DRVL --+- CcA - gA  MA -+                 +- RFOUT -[choke]- VDDPA
+                       |   |    (vcasd)        |      (RA)      X -- MC ---------+
+              Rt to vgd+  sink <- ibdrv        +- CcB - gB  MB -+    (vcas)   [trap, 10 pF] - 50R
+                               Rd, [Ld] VDDPA         (RB)
+ IREF -> bpa_bias: class-A DAC (vga), class-B bias (vgb), PTAT ibdrv, vgd, vcas, vcasd, vbn, vbp
+ RFOUT -> bpa_det: MIM divider, follower and replica -> 1 Mohm -> VDET, VDETR
+          bpa_cmp: thresholds from IREF in res_high_po -> CLO, CHI
+ CLK, TEST, EN, MODE, CLO, CHI -> bpa_seq -> EN and MODE to the bias, PASS, RESULT[2:0]
+```
+
+| block | content |
+|---|---|
+| bpa_drv | cascode driver: input coupling and 50 ohm termination, M1 with a current sink from ibdrv, M2 (g5v0d10v5), 360 ohm shunt load on DRVL |
+| bpa_out | output stage: CcA, CcB, RA, RB, MA (240 um), MB (720 um), MC (g5v0d10v5) with its gate decap |
+| bpa_bias | IREF mirrors, class-A DAC into a replica of MA, class-B bias, PTAT driver current, cascode biases, EN and MODE decode |
+| bpa_det | MIM divider from RFOUT, source follower and matched replica, 1 Mohm pin resistors |
+| bpa_cmp | two thresholds from IREF through res_high_po, two continuous-time comparators |
+| bpa_seq | self-test sequencer, synthesisable SystemVerilog |
+
+## Pins
+
+| pin | direction | type | range |
+|---|---|---|---|
+| RFIN | in | RF, 50 ohm through the board's 1 nH input coil | up to 7 dBm available |
+| RFOUT | out | RF, cascode drain, fed by the board's choke | swings to about 2 x VDDPA |
+| DRVL | in/out | RF, driver drain, fed by the board's 4.7 nH coil from VDDPA | VDDPA |
+| VDDPA | supply | amplifier supply | 3.0 to 3.6 V |
+| VDD18 | supply | bias, detector, comparator and logic supply | 1.71 to 1.89 V |
+| VSSPA | ground | output stage, RFOUT pad shield and drain bus | 0 V |
+| VSS | ground | driver, bias, detector, comparator and logic | 0 V |
+| IREF | in | reference current into the pin | 10 uA |
+| EN | in | 1.8 V logic, high enables the amplifier | 0 or VDD18 |
+| MODE | in | 1.8 V logic, high is full mode, low is back-off | 0 or VDD18 |
+| BIAS[3:0] | in | 1.8 V logic, static class-A code for full mode | 0 to 15 |
+| CLK | in | 1.8 V logic, the handset's 13.824 MHz reference | 13.824 MHz |
+| TEST | in | 1.8 V logic, high runs the self-test | 0 or VDD18 |
+| VDET, VDETR | out | analog, 1 Mohm each, the reading is V(VDET) - V(VDETR) | 0 to 0.9 V of reading |
+| PASS, RESULT[2:0] | out | 1.8 V logic | valid 32 clocks after TEST rises |
+
+VSS and VSSPA are separate pins with their own bonds, and they must be joined on the board. On
+chip they meet only through the substrate (about 10 ohm) and through the pad ring's ESD clamps,
+which clamp each ground to the other. The RF current of the output stage returns through VSSPA
+alone.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDPA | 3.0 | 3.3 | 3.6 | V |
+| VDD18 | 1.71 | 1.8 | 1.89 | V |
+| ambient temperature | -20 | 27 | 85 | C |
+| carrier frequency | 1.88 | 1.9 | 1.93 | GHz |
+| IREF | 9 | 10 | 11 | uA |
+| available input power, full mode | | 6 | 7 | dBm |
+| source and load impedance | | 50 | | ohm |
+
+The thin-oxide stress was simulated up to 7 dBm of drive (corner tables, Full-mode drive
+sweep). The four corners below span this range: tt (3.3 V, 1.8 V, 27 C), ss_hot (3.0 V, 1.71 V, 85 C),
+ss_cold (3.0 V, 1.71 V, -20 C) and ff_cold (3.6 V, 1.89 V, -20 C), with high resistors and
+capacitors at the slow corners and low at the fast one.
+
+## Electrical characteristics
+
+Every figure in this table comes from one CI run of `signoff run signoff/birange_pa.toml` at
+commit 877c04b (no circuit, layout or bench of these rows has changed since), on the extracted
+netlists of the drawn bpa_drv, bpa_out and bpa_bias (capacitance only) with the schematics of
+bpa_det and bpa_cmp, on the application circuit below. Typical is tt; min and max are over the four corners. Where mismatch applies, the
+figure is the worst of the mismatch samples: 16 a corner for the detector, 8 at tt for the
+comparator's hysteresis and the self-test. Code 8, 1.9 GHz, unless stated.
+
+| parameter | conditions | min | typ | max | unit |
+|---|---|---|---|---|---|
+| output power, full mode | 6 dBm available input | 17.68 | 18.77 | 19.45 | dBm |
+| power-added efficiency, full mode | 6 dBm available input, VDDPA and VDD18 | 36.7 | 40.2 | 41.7 | % |
+| VDDPA current, full mode | 6 dBm available input | 49.2 | 53.5 | 55.7 | mA |
+| VDD18 current, full mode | 6 dBm available input | 0.59 | 0.61 | 0.63 | mA |
+| small-signal gain, full mode | 1.88 to 1.93 GHz | 18.45 | 19.36 to 19.58 | 20.86 | dB |
+| power-added efficiency, back-off | at 7 dBm output | 8.44 | 8.78 | 10.18 | % |
+| drive for 7 dBm, back-off | available input | -2.61 | -1.51 | 0.48 | dBm |
+| output power, back-off | 6 dBm available input | 8.59 | 9.46 | 9.91 | dBm |
+| quiescent current, back-off | no drive, VDDPA and VDD18, codes 8 and 15 | | 5.26 | | mA |
+| least stability factor mu | 0.1 to 6 GHz, both modes, codes 0, 8 and 15, no drive | 1.0145 | 1.0145 | | |
+| settling after a mode edge | output envelope within 0.5 dB, 6 dBm drive | 46.7 | 62.5 | 87.1 | ns |
+| detector error | 7 to 17 dBm, by the fixed law below, with mismatch | | | 0.49 | dB |
+| detector error, nominal devices | 7 to 17 dBm, both modes | 0.08 | 0.10 | 0.42 | dB |
+| thin-oxide stress | largest abs(Vgs) or abs(Vgd), 6 dBm drive | 1.50 | 1.60 | 1.69 | V |
+| thin-oxide stress through mode edges | both edges and EN low, 6 dBm drive | 1.62 | 1.73 | 1.75 | V |
+| thick-oxide Vgs | 6 dBm drive | 1.57 | 1.66 | 1.72 | V |
+| class-A step error | codes 1, 2, 4, 8 and 15 against 1 mA a step | | 0.21 | 0.38 | mA |
+| comparator hysteresis, low and high | share of the threshold, with mismatch | | | 2.25 and 0.51 | % |
+| self-test | 6 dBm drive, every corner and 8 mismatch samples at tt | PASS, RESULT 111 | | | |
+
+The specification's limits are 17 dBm, 25% and 8% at least for the output and efficiencies, mu
+of 1.0 at least, 200 ns of settling, 2 dB of detector error, 12 mA of back-off quiescent
+current and 1.95 V on a thin oxide. The small-signal gain row is a stretch goal of 16 dB.
+
+Figures that are not met yet are listed in signoff/pending and printed by CI. With every bond
+and package inductance raised by half and the substrate link halved, mu falls to 0.711
+(ss_cold). Back-off efficiency falls to 6.8% at the crossing of ss devices at 85 C with low
+resistors, outside the four corners. bpa_det and bpa_cmp are not drawn yet.
+
+## Control
+
+| EN | MODE | state |
+|---|---|---|
+| low | any | off: gates low, driver current off, cascode biases up |
+| high | low | back-off: class-A current fixed at 2.0 to 2.5 mA, MB off, driver current reduced |
+| high | high | full mode: class-A current 4 mA plus 1 mA per code step, MB biased near class B |
+
+The code on BIAS[3:0] acts in full mode only; code 8 gives 12 mA of class-A current. The
+cascode biases stay up while VDDPA and IREF are present, so only the gate biases and the
+driver's current move on a mode edge. The output settles within 0.5 dB in under 90 ns after
+either edge.
+
+## Self-test
+
+While TEST is low, the sequencer passes EN and MODE from the pins to the amplifier. When TEST
+rises, it synchronises TEST, CLO and CHI through two flops and runs three steps of 6 clocks each.
+At the end of each step it samples the window of the comparators.
+
+| step | EN, MODE | expected CLO, CHI | RESULT bit |
+|---|---|---|---|
+| OFF | low, low | low, low | 0 |
+| BACK-OFF | high, low | high, low | 1 |
+| FULL | high, high | high, high | 2 |
+
+PASS is the AND of the three bits. PASS and RESULT are valid 32 clocks (2.3 us) after TEST
+rises and hold until TEST falls. The amplifier stays disabled from the end of FULL until TEST
+falls. TEST low clears the sequence within 3 clocks and hands EN and MODE back to the pins.
+The drive must be 6 dBm at 1.9 GHz during the test. The thresholds sit at about 65 mV and
+379 mV of reading at tt with IREF of 10 uA, and they scale with IREF. The back-off reading sits
+10 dB above the low threshold and 5 dB under the high one, and the full-mode reading 5 dB above
+the high threshold, at tt.
+
+| RESULT | meaning |
+|---|---|
+| 111 | good part |
+| 001 | no output in either mode (dead output stage or driver), or CLO stuck low |
+| 100 | CHI stuck high |
+| 011 | full mode too weak to reach the high threshold |
+
+The sequencer's own timing was checked against the behavioural model below (the seqbench
+bench, Verilator through ngspice's d_cosim), and its synthesised netlist was routed with
+sky130_fd_sc_hd (see Sequencer implementation).
+
+## Detector
+
+The reading V(VDET) - V(VDETR) converts to output power by a fixed law, with no trim:
+
+    Pout (dBm) = c0 + c1 y + c2 y^2,   y = 20 log10(reading in V)
+
+with c0 = 21.985, c1 = 1.0051 and c2 = 0.007442, fitted from a typical detector run
+(measure/detector_law.json). The reading lags the output by a few tens of ns. Read VDET and
+VDETR with a high-impedance meter, because each pin has 1 Mohm in series.
+
+![detector reading](detector.png)
+
+The plot comes from `make datasheet-plots` at commit b9fc1ca (the stab and detector benches at
+the four corners without mismatch, extracted drawn blocks with schematic bpa_det and bpa_cmp).
+
+## Gain and stability
+
+![gain and mu](gain_mu.png)
+
+Same run as the detector plot. The full-mode gain peaks a little below the band on purpose, so
+that the loop through the grounds turns away from positive feedback above it. mu is least at
+0.1 GHz, where it is 1.0145.
+
+## Behavioural model
+
+model/bpa_pa.va is a Verilog-A model of the IP with its application circuit, compiled by
+OpenVAF for ngspice. It stands between the board's 50 ohm reference planes, so you place it
+between a 50 ohm source and a 50 ohm load and power it from VDDPA and VDD18. Its ports, in
+order, are rfin, rfout, vddpa, vdd18, en, mode, vdet, vdetr and vss. Load it with `pre_osdi`
+and instantiate it as an N device on a .model card of type bpa_pa. Its defaults are the tt fit
+(model/params_tt.json).
+
+| part | law |
+|---|---|
+| input | 50 ohm from rfin to vss, available EMF u = 2 V(rfin) |
+| band | x = H u with H = (w0/qb) s / (s^2 + (w0/qb) s + w0^2), w0 = 2 pi f0 |
+| EN and MODE | states e and m follow a smooth switch at 0.9 V through 30 ns lags (fixed, not fitted) |
+| compression | y = e g x / (1 + (g x / vsat)^(2p))^(1/(2p)), with g, vsat and p blended between back-off and full mode by m |
+| output | a source of 2y behind 50 ohm, so a 50 ohm load sees y |
+| output power | P = y^2 / 50 through a 3 ns lag (fixed) |
+| VDDPA current | e (iq + a1 sqrt(P) + a2 P) + (1 - e) ipa_off, per mode |
+| VDD18 current | e i18 + (1 - e) i18_off, per mode |
+| detector | reading r = vdet0 + kdet ((P + pknee)^qdet - pknee^qdet) with lag tau_det, VDETR = vdetr0, VDET = vdetr0 + r, each through 1 Mohm |
+
+The model bench (`signoff sim signoff/birange_pa.toml model --corner CORNER`) fits these
+parameters at each corner. It runs the amplifier as transistors on the board at -16, -6, 0, 3,
+6 and 8 dBm in full mode and -12, -4, 2 and 6 dBm in back-off, with a small-signal .ac run in
+each mode for the band, fits with numpy and scipy, compiles the model and simulates it at 6 dBm
+of drive in full mode. The figures below come from `make model-sweeps` at commit b9fc1ca (the
+extracted drawn blocks with schematic bpa_det and bpa_cmp as the transistors).
+
+| parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| g_full, vsat_full (V), p_full | 4.72, 2.27, 2.03 | 4.35, 2.00, 1.96 | 5.54, 2.09, 2.74 | 5.01, 2.50, 1.65 |
+| g_back, vsat_back (V), p_back | 1.57, 0.764, 2.22 | 1.43, 0.689, 2.38 | 1.82, 0.728, 2.02 | 1.75, 0.807, 1.84 |
+| f0 (GHz), qb | 1.848, 3.21 | 1.836, 3.55 | 1.848, 3.50 | 1.862, 2.83 |
+| iq_full, iq_back (mA) | 14.6, 3.71 | 15.0, 3.83 | 13.5, 3.38 | 14.1, 3.57 |
+| kdet, qdet | 2.49, 0.437 | 2.45, 0.430 | 2.41, 0.424 | 2.51, 0.445 |
+| full-mode output at 6 dBm, transistors and model (dBm) | 18.78, 18.78 | 17.69, 17.68 | 18.30, 18.28 | 19.46, 19.47 |
+| model against transistors (dB, limit 0.5) | 0.005 | 0.009 | 0.015 | 0.003 |
+| model's detector law against the fixed law, 7 to 17 dBm (dB, limit 2) | 0.05 | 0.17 | 0.38 | 0.04 |
+
+The sweeps over available input (-20 to 10 dBm) and over the band (1.85 to 1.95 GHz at 6 dBm)
+are in doc/model_sweep.csv and doc/model_band.csv (336 points, none failed), from the same run.
+
+![model drive sweep](model_drive.png)
+
+![model band sweep](model_band.png)
+
+Back-off PAE falls below zero at 10 dBm of drive, because back-off output saturates near
+9.5 dBm. The model has these limits:
+
+- It has no AM-PM and no dependence on the supply voltage; each corner has its own parameters.
+- The code is fixed at 8, and IREF, CLO and CHI are not modelled. The input is an ideal 50 ohm.
+- Harmonics follow the saturation law, not the board's trap.
+- Back-off gain grows by about 1 dB with drive at small signal in the transistors, which the law
+  cannot show, so back-off output is off by up to 0.25 dB.
+- One detector law serves both modes and is off by up to 0.43 dB of reading.
+- The drive levels of the fit end at 8 dBm (full mode) and 6 dBm (back-off). Beyond them the
+  model extrapolates its law.
+
+## Sequencer implementation
+
+rtl/bpa_seq.sv is synthesisable SystemVerilog. flow/run_flow.sh takes it through the kit's
+stock OpenROAD flow with sky130_fd_sc_hd on a 50 x 50 um die (core 39.6 x 38.1 um, 98 cells
+of which 21 are flip-flops), then times the routed design with OpenSTA at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) corners, one at a time, with the flow's parasitics and a
+5% derate. The constraints time CLK at 13.824 MHz with 0.2 ns of setup and 0.05 ns of hold
+uncertainty. EN and MODE are taken to come from baseband logic on the same reference, 0 to
+20 ns after CLK, and every output has a budget of 0 to 15 ns and a 20 fF load. TEST, CLO and
+CHI are asynchronous, so they have no hold check, and their paths to the first synchroniser
+flops are bounded to 5 ns.
+
+| figure | value | run |
+|---|---|---|
+| route DRC and antenna violations | 0 | `make typical` at b9fc1ca, flow bench |
+| worst setup slack, slow and fast | 4.40 ns (the 5 ns bound on the asynchronous inputs; the worst clocked path has 35.7 ns) | same |
+| worst hold slack, slow and fast | 0.145 ns (fast corner) | same |
+| outputs unknown after reset, Icarus | 0 | same, seqreset bench |
+| failures of the self-checking bench against the model | 0 | same, seqbench bench |
+
+The self-checking bench runs the sequencer in Verilator through ngspice's d_cosim against the
+model at 6 dBm of drive, with the comparators' thresholds of the typical part. It checks a good
+part (RESULT 111 and PASS, each step 6 clocks long, and each sample taken after the reading has
+settled), a dead output stage (001), CHI stuck high (100), CLO stuck low (001), and TEST dropped
+in the middle of a sequence (PASS and RESULT cleared, EN and MODE back to the pins within
+3 clocks, and 111 after TEST rises again).
+
+## Application circuit
+
+The IP needs these parts on the board. Coils have a Q of 10 at 1.9 GHz and capacitors a Q
+of 50.
+
+| part | value | between | purpose |
+|---|---|---|---|
+| input coil | 1 nH | 50 ohm source and RFIN | tunes out the 0.45 pF at the termination |
+| driver coil | 4.7 nH | VDDPA and DRVL | tunes the driver's drain a little below the band |
+| output choke | 3.1 nH | VDDPA and RFOUT | resonates the drain and the trap at 1.9 GHz |
+| second-harmonic trap | 3 nH and 0.582 pF in series | RFOUT and ground | shorts 3.8 GHz at the drain |
+| DC block | 10 pF | RFOUT and the 50 ohm load | passes the drain's match to the load |
+| supply decoupling | 100 nF and 100 pF | VDDPA and ground, VDD18 and ground | each beside its pin |
+| grounds | one bond each | VSS and VSSPA to the board ground | joined on the board only |
+
+The bench's board also holds 1 nH of bond on each supply and 0.15 nH on each ground, and a
+50 pF tester load on each detector pin.
+
+## Layout
+
+The driver, output stage and bias are drawn by one script (layout/bpa_layout.py), clean in
+the kit's DRC decks and LVS-matched by netgen. By the bounding boxes of the GDS that
+`make layout` writes, bpa_drv is 158.8 x 201.8 um, bpa_out 279.0 x 96.6 um (inside the
+substrate-cut marker, so its ground stays apart) and bpa_bias 205.5 x 400.9 um.
+
+![drawn core](core.png)
