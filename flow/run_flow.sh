@@ -31,9 +31,10 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Run synthesis to the final stage on one core
-# Yosys's abc hangs with a long TMPDIR, so it is set to /tmp.
+# Yosys's abc hangs with a long TMPDIR, so it is set to /tmp. Under make check the calling
+# make's jobserver flags reached ORFS and its steps raced, so they are cleared.
 echo "flow: synthesis to 6_final in $work"
-TMPDIR=/tmp make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES TMPDIR=/tmp make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES=1 finish > "$work/flow.log" 2>&1 || fail "ORFS failed, see $work/flow.log"
 for file in 6_final.odb 6_final.v 6_final.spef 6_final.gds; do
     [ -s "$results/$file" ] || fail "ORFS wrote no $file"

@@ -3,6 +3,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -112,18 +113,28 @@ def read_off(folder, name):
 
 
 def run_transistors(env, folder):
-    runs = {}
+    """Both modes' transistor runs, at once, each ngspice on one thread."""
     started = time.monotonic()
-    for mode, full, drives in (("full", True, FULL_DBM), ("back", False, BACK_DBM)):
-        text, ends = spice.transistor_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], full, drives, LEVEL_S, mode,
-                                           disabled=not full)
-        deck = folder / f"{mode}.sp"
-        deck.write_text(text)
-        outputs = [f"{mode}.dat", f"{mode}_ac.dat"] + ([] if full else [f"{mode}_off.dat"])
-        spice.ngspice(deck, folder, outputs)
-        print(f"{mode} run done after {time.monotonic() - started:.1f} s", flush=True)
+    modes = (("full", True, FULL_DBM), ("back", False, BACK_DBM))
+    ends = {}
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=len(modes)) as pool:
+        for mode, full, drives in modes:
+            text, ends[mode] = spice.transistor_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], full, drives,
+                                                     LEVEL_S, mode, disabled=not full)
+            deck = folder / f"{mode}.sp"
+            deck.write_text(text)
+            outputs = [f"{mode}.dat", f"{mode}_ac.dat"] + ([] if full else [f"{mode}_off.dat"])
+            jobs[mode] = pool.submit(spice.ngspice, deck, folder, outputs)
+        for mode, job in jobs.items():
+            job.result()
+            print(f"{mode} run done after {time.monotonic() - started:.1f} s", flush=True)
+
+    # Read both runs
+    runs = {}
+    for mode, full, drives in modes:
         frequency, gain = band_response(folder, mode)
-        runs[mode] = {"frequency": frequency, "gain": gain, **read_levels(folder, mode, drives, ends)}
+        runs[mode] = {"frequency": frequency, "gain": gain, **read_levels(folder, mode, drives, ends[mode])}
         if not full:
             runs["off"] = read_off(folder, mode)
     return runs

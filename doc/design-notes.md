@@ -315,7 +315,24 @@ in signoff/pending.
 
 ## CI time
 
-- **The new benches took CI past 30 minutes in estimate.** The model bench adds about 75 s a
-  corner and its fault four more runs. `make check` now runs the pytest cases and the three block
-  configurations beside the amplifier's configuration, which is CPU-bound on 8 cores, instead of
-  before it.
+- **The first CI run with the model, the sequencer's benches and the flow took 1908 s**, over
+  the 30 minutes that CI aims at (commit fc39d52). The amplifier's configuration spent 1759 s on
+  its rows and 136 s on its faults. The runs add up to 12,900 s of CPU, and the whole-IP self-test
+  (12 runs of about 450 s) starts only after the detector's 64 mismatch samples, so for its last
+  400 s four of the eight cores stood idle.
+- **KLU cut every transistor run by a fifth to a third.** With `[spice] options = "klu"` the top
+  bench took 262 s at tt against 413 s with the default sparse solver, the detector 61 against
+  79 s and the model bench's transistor runs 25 against 39 s, and every figure of pout, backoff,
+  stab, modestep, iq, bias, cmp, detector, model and top at tt came out equal to the printed
+  digits (the top bench's readings moved by 0.1 mV in 189 mV, at its looser tolerance). No bench
+  runs .noise, which KLU breaks.
+- **A coarser detector step was not taken.** At a 20 ps step in place of 10 ps the detector ran
+  30% faster, but full-mode output at -6 dBm of drive read 0.42 dB low at tt (0.17 dB at 15 ps),
+  because gear damps the board's resonances at a coarse step.
+- **The model bench runs its two transistor runs at once**, one thread each, which took it from
+  73 to 55 s at tt before KLU. Its fault reruns it at four corners, two at a time.
+- **`make check` runs the pytest cases and the three block configurations beside the
+  amplifier's configuration** instead of before it.
+- **The flow failed under `make check`.** The calling make's jobserver flags reached ORFS through
+  MAKEFLAGS, and its steps raced ("No rule to make target ... 2_1_floorplan.sdc"). flow/run_flow.sh
+  clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it calls ORFS.
