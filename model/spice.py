@@ -96,6 +96,7 @@ def transistor_deck(header, netlist, full, levels_dbm, level_s, name, disabled=F
         off_lines = f"""alterparam enable=0
 alterparam drive=0
 reset
+option sparse
 save {saved}
 tran 0.1n {OFF_S:.3g} 0 0.1n
 wrdata {name}_off.dat {saved}
@@ -137,9 +138,12 @@ bsrc emf 0 v = {{drive}} * v(env) * sin({2 * math.pi * F_RF:.8e} * time)
 vac src emf dc 0 ac 1
 rsrc src rfsrc 50
 
+* KLU, which the configuration sets for every deck, stopped the first step of these runs
+* at ff_cold and ss_cold (timestep too small at the supply decoupling), so they keep the
+* sparse solver. reset reads the deck's options again, so it is set after each reset.
 .control
 set num_threads=1
-option method=gear
+option method=gear sparse
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -149,6 +153,7 @@ let gain_re = real(v(load))
 let gain_im = imag(v(load))
 wrdata {name}_ac.dat gain_re gain_im
 reset
+option sparse
 save {saved}
 tran {STEP:.3g} {ends[-1]:.6g} 0 {STEP:.3g}
 wrdata {name}.dat {saved}

@@ -321,11 +321,16 @@ in signoff/pending.
   (12 runs of about 450 s) starts only after the detector's 64 mismatch samples, so for its last
   400 s four of the eight cores stood idle.
 - **KLU cut every transistor run by a fifth to a third.** With `[spice] options = "klu"` the top
-  bench took 262 s at tt against 413 s with the default sparse solver, the detector 61 against
-  79 s and the model bench's transistor runs 25 against 39 s, and every figure of pout, backoff,
-  stab, modestep, iq, bias, cmp, detector, model and top at tt came out equal to the printed
-  digits (the top bench's readings moved by 0.1 mV in 189 mV, at its looser tolerance). No bench
-  runs .noise, which KLU breaks.
+  bench took 262 s at tt against 413 s with the default sparse solver and the detector 61 against
+  79 s, and every figure of pout, backoff, stab, modestep, iq, bias, cmp, detector and top at tt
+  came out equal to the printed digits (the top bench's readings moved by 0.1 mV in 189 mV, at
+  its looser tolerance). No bench runs .noise, which KLU breaks. The CI run at 595ec2f took
+  1123 s in all, and failed on the model bench (next note).
+- **KLU stopped the model bench's transistor runs at ff_cold and ss_cold** with "Timestep too
+  small" at the VDDPA decoupling node in the first 0.2 ps (CI run at 595ec2f). These decks run an
+  .ac analysis, then reset and a transient. They now set the sparse solver again after each
+  reset, as reset reads the deck's options anew, and run at every corner with the figures of
+  the sparse runs before.
 - **A coarser detector step was not taken.** At a 20 ps step in place of 10 ps the detector ran
   30% faster, but full-mode output at -6 dBm of drive read 0.42 dB low at tt (0.17 dB at 15 ps),
   because gear damps the board's resonances at a coarse step.
