@@ -36,7 +36,8 @@ test: setup extracted
 typical: setup rtl extracted
 	@echo "== every bench at tt without mismatch samples, -j $(JOBS); this takes several minutes"
 	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/typical \
-	  > $(BUILD)/typical.log 2>&1; echo "== signoff sim exited with $$?, its log is $(BUILD)/typical.log"
+	  > $(BUILD)/typical.log 2>&1; \
+	  echo "== signoff sim exited with $$? (1 when any row misses, pending rows included), log in $(BUILD)/typical.log"
 	@python3 benches/typical_table.py $(BUILD)/typical.log
 
 # refit the fixed detector law from a typical detector run

@@ -26,7 +26,8 @@ tester reads.
 
 Every figure below comes from one run of `signoff run signoff/birange_pa.toml` in CI on a clean
 clone at the commit that drew bpa_out again (b2e50c0), over tt (3.3 V, 1.8 V, 27 C), ss_hot
-(3.0 V, 1.71 V, 85 C), ss_cold (3.0 V, 1.71 V, -20 C) and ff_cold (3.6 V, 1.89 V, -20 C).
+(3.0 V, 1.71 V, 85 C), ss_cold (3.0 V, 1.71 V, -20 C) and ff_cold (3.6 V, 1.89 V, -20 C). The CI
+runs at 877c04b and at 114efa2 (with the KLU solver) gave the same figures to the printed digits.
 Source: the extracted netlists of the drawn bpa_drv, bpa_out and bpa_bias (Magic, capacitance
 only, each transistor's fingers merged into one device) with the schematics of bpa_det and
 bpa_cmp, which the plan leaves to later work; signoff's table calls these runs "on the schematic"
@@ -107,7 +108,7 @@ of requirements.txt first and stops if a tool is missing:
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the RTL, the GDS of the drawn blocks and their extracted netlists, runs every bench once at tt without mismatch samples, and ends with a table of each row, its limit, the figure, met or missed, and the figure's source |
+| `make typical` | builds the RTL, the GDS of the drawn blocks and their extracted netlists, runs every bench once at tt without mismatch samples, and ends with a table of each row, its limit, the figure, met or missed, and the figure's source (4 min 45 s on 8 cores from a clean clone) |
 | `make check` | the test command that CI runs: the same build, then the pytest cases and `signoff run` on each configuration, with every corner, mismatch sample and planted fault |
 
 Other targets serve design work:

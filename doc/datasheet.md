@@ -76,9 +76,10 @@ capacitors at the slow corners and low at the fast one.
 ## Electrical characteristics
 
 Every figure in this table comes from one CI run of `signoff run signoff/birange_pa.toml` at
-commit 877c04b (no circuit, layout or bench of these rows has changed since), on the extracted
-netlists of the drawn bpa_drv, bpa_out and bpa_bias (capacitance only) with the schematics of
-bpa_det and bpa_cmp, on the application circuit below. Typical is tt; min and max are over the four corners. Where mismatch applies, the
+commit 877c04b (the CI run at 114efa2 gave the same figures to the printed digits), on the
+extracted netlists of the drawn bpa_drv, bpa_out and bpa_bias (capacitance only) with the
+schematics of bpa_det and bpa_cmp, on the application circuit below. Typical is tt; min and max
+are over the four corners. Where mismatch applies, the
 figure is the worst of the mismatch samples: 16 a corner for the detector, 8 at tt for the
 comparator's hysteresis and the self-test. Code 8, 1.9 GHz, unless stated.
 
