@@ -275,11 +275,14 @@ in signoff/pending.
   input: with the driver's 300 ohm shunt back-off PAE was 8.05% at tt (4.4 nH coil), with
   330 ohm 8.36% at ff_cold and 8.43% at tt, and 360 ohm gave 8.57% at ff_cold. A driver coil of 4.4 nH put the peak in the band and dropped mu
   to 0.988 at 2.09 GHz at ss_cold, so it was not taken.
-- **Magic crashed once in CI.** In the second CI run on a clean clone, Magic exited with signal
-  11 while loading its DRC CIF style for bpa_drv, so signoff failed the drc check of
+- **Magic crashes now and then in CI.** In the second CI run on a clean clone, Magic exited with
+  signal 11 while loading its DRC CIF style for bpa_drv, so signoff failed the drc check of
   signoff/bpa_drv.toml (a check that cannot run fails). Six runs of the same configuration on
-  the same clone right after passed. A crash of the same kind is reported against Magic under
-  the title "Segfault setting DRC style". Nothing in the layout was changed for it.
+  the same clone right after passed. It crashed the same way once more in the CI run at
+  69f6803, and 20 runs of signoff's own Magic script for that check on the copy of that run, with
+  the same empty HOME and under the load of the rest of CI, all passed; a new CI run of the same
+  commit passed. A crash of the same kind is reported against Magic under the title "Segfault
+  setting DRC style". Nothing in the layout was changed for it.
 
 ## Model
 
