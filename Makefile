@@ -6,11 +6,14 @@ PYTHON_EXE ?= python3
 BUILD    := build
 CONFIG   := signoff/birange_pa.toml
 BENCHES  := pout backoff stab modestep detector iq bias cmp top model seqreset seqbench flow
-CORNERS  := tt,ss_hot,ss_cold,ff_cold
+CORNER_NAMES := tt ss_hot ss_cold ff_cold
+comma    := ,
+space    := $(subst ,, )
+CORNERS  := $(subst $(space),$(comma),$(CORNER_NAMES))
 JOBS     ?= $(shell nproc)
 TOOLS    := signoff ngspice iverilog verilator openvaf yosys openroad sta magic netgen
 
-.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots
+.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots model-sweeps
 
 # Python packages and tools that every target needs
 setup:
@@ -88,13 +91,9 @@ datasheet-plots: setup extracted
 # model sweeps: the model bench at every corner, two at a time, then the fitted model over drive
 # and band into doc/model_*.csv and doc/model_*.png, and the tt fit into model/params_tt.json.
 # A corner whose bench fails leaves no parameters, which the sweep records as a miss and fails on.
-MODEL_CORNERS := tt ss_hot ss_cold ff_cold
-
-.PHONY: model-sweeps
-
-model-sweeps: extracted
-	-$(MAKE) -k -j2 $(addprefix model-fit-,$(MODEL_CORNERS))
-	python3 model/sweeps.py $(MODEL_CORNERS)
+model-sweeps: setup extracted
+	-$(MAKE) -k -j2 $(addprefix model-fit-,$(CORNER_NAMES))
+	python3 model/sweeps.py $(CORNER_NAMES)
 
 model-fit-%:
 	rm -rf $(BUILD)/model/$*

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.series import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
 
-MODEL_SOURCE = ROOT / "model" / "bpa_pa.va"
 SEQUENCER_SOURCES = [ROOT / "benches" / "seq_vl.v", ROOT / "rtl" / "bpa_seq.sv"]
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 
@@ -141,17 +141,6 @@ def run(command, log, cwd):
         raise BenchError(f"{command[0]} exited with {status}, see {log}")
 
 
-def build_model(folder):
-    if not MODEL_SOURCE.is_file():
-        raise BenchError(f"no model source at {MODEL_SOURCE}")
-    osdi = folder / "bpa_pa.osdi"
-    osdi.unlink(missing_ok=True)
-    run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], folder / "openvaf.log", folder)
-    if not osdi.is_file():
-        raise BenchError("openvaf wrote no bpa_pa.osdi")
-    return osdi
-
-
 def build_sequencer(folder):
     for source in SEQUENCER_SOURCES:
         if not source.is_file():
@@ -191,7 +180,7 @@ def stop_time(case):
 
 def write_deck(case, folder, osdi, library):
     overrides = "".join(f" {name}={value}" for name, value in case.overrides.items())
-    rf_amplitude = 2 * np.sqrt(2 * 50 * 10 ** (AVAILABLE_DBM / 10) * 1e-3)
+    rf_amplitude = spice.emf_peak(AVAILABLE_DBM)
     deck = DECK.format(
         case=case.about, vdd=VDD, vdd18=VDD18, half=HALF,
         clock_delay=CLOCK_DELAY, clock_edge=CLOCK_EDGE, clock_period=CLOCK_PERIOD,
@@ -329,7 +318,7 @@ def main():
         raise BenchError("SIGNOFF_DIR is not set to a folder")
 
     print("building the amplifier model", flush=True)
-    osdi = build_model(folder)
+    osdi = spice.compile_model(folder)
     print("building the Verilated sequencer", flush=True)
     library = build_sequencer(folder)
 
@@ -351,6 +340,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasurementError) as error:
+    except (BenchError, MeasurementError, spice.ToolError) as error:
         print(f"seqbench: {error}", file=sys.stderr)
         sys.exit(1)
