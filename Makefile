@@ -61,9 +61,9 @@ extracted: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  python3 layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
-	  case " $(FED) " in *" $$cell "*) \
-	    python3 layout/gate_feeds.py $(BUILD)/gds/$$cell.feeds.json $(BUILD)/merged/$$cell.spice || exit 1 ;; \
-	  esac; \
+	done
+	@for cell in $(FED); do \
+	  python3 layout/gate_feeds.py $(BUILD)/gds/$$cell.feeds.json $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 
 # what CI runs: the pytest cases and the small configurations beside the amplifier's

@@ -174,11 +174,13 @@ the failing case, its severity, the fix taken and the run that covers it.
      - The substrate link between VSS and VSSPA is a typed number, and the real value could
        lie a decade either side.
      - high
-     - VSSPA tap ring around bpa_out inside its cut and VSS taps around the neighbouring block,
-       with a hand estimate of the link in the design notes. The design is made stable for
-       every link from 1 ohm to open.
-     - stab prints the least mu for each link of 1, 3, 10, 30, 100 and 1000 ohm and open, on
-       each package, at every corner.
+     - A VSSPA tap ring around bpa_out inside its cut and a VSS tap ring around bpa_drv, the
+       blocks 20 um apart (BLOCK_SPACE), with a hand estimate of the link from that geometry in
+       the design notes (a few ohm to about 600 ohm). The design is made stable for every link
+       from 1 ohm to open.
+     - DRC and LVS of bpa_drv and bpa_out (signoff/bpa_drv.toml, signoff/bpa_out.toml) on the
+       drawn rings. stab prints the least mu for each link of 1, 3, 10, 30, 100 and 1000 ohm and
+       open, on each package, at every corner.
    * - R21
      - MC's gate impedance is set partly by wiring that is not simulated.
      - high

@@ -273,6 +273,32 @@ def tap(cell, x1, y1, x2, y2, ntap=False, thick=False):
         box(cell, "hvi", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
 
 
+# a tap ring keeps a block's substrate at its ground along the block's whole edge; blocks sit
+# BLOCK_SPACE apart in the core, so their rings face each other across that space, and the
+# ring of bpa_out (VSSPA) and the ring of bpa_drv (VSS) set the substrate link between the grounds
+RING_GAP, RING_WIDTH = 1.0, 1.0
+BLOCK_SPACE = 20.0
+
+
+def tap_ring(cell, bounds, gap=RING_GAP, width=RING_WIDTH):
+    """Substrate tap ring gap outside the DBox bounds; returns its outer (x1, y1, x2, y2).
+
+    The horizontal sides run the full length and the vertical sides fit between them, so the
+    four taps abut without overlapping cut arrays.
+    """
+    x1, y1 = bounds.left - gap - width, bounds.bottom - gap - width
+    x2, y2 = bounds.right + gap + width, bounds.top + gap + width
+    tap(cell, x1, y1, x2, y1 + width)
+    tap(cell, x1, y2 - width, x2, y2)
+    tap(cell, x1, y1 + width, x1 + width, y2 - width)
+    tap(cell, x2 - width, y1 + width, x2, y2 - width)
+    for layer in ("li", "met1"):
+        # the sides' li and met1 run the full height, over the corners the taps leave notched
+        box(cell, layer, x1 + 0.04, y1 + 0.04, x1 + width - 0.04, y2 - 0.04)
+        box(cell, layer, x2 - width + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    return x1, y1, x2, y2
+
+
 # passives
 
 HEAD = 2.16
@@ -478,6 +504,13 @@ def bpa_drv():
     stack(cell, 124.2, 25.26, 128.8, 27.26, "met1", "met4")
     box(cell, "met4", 128.0, 25.26, 131.0, base + 0.5)
     label(cell, "met4", "vddpa", 128.0, 30.0, 131.0, 32.0)
+
+    # VSS tap ring; it joins the sink's tap below and the capacitors' VSS plate on the side that
+    # faces bpa_out
+    x1, y1, x2, y2 = tap_ring(cell, cell.dbbox())
+    box(cell, "met1", 60.04, y1 + 0.04, 110.34, 0.5)
+    box(cell, "met3", 158.3, base - 0.5, x2, base + 5.0)
+    stack(cell, x2 - RING_WIDTH, base - 0.5, x2, base + 5.0, "met1", "met3")
     return cell
 
 
@@ -734,10 +767,12 @@ def bpa_out():
            wiring=[either(reach["vcasf"][0], reach["vcasf"][1], middle)], fingers=fingers([mc1, mc2], "bt"),
            back=back)
 
-    # separate substrate for the VSSPA ground
-    bounds = cell.bbox()
-    box(cell, "subcut", bounds.left / 1000 - 1.0, bounds.bottom / 1000 - 1.0,
-        bounds.right / 1000 + 1.0, bounds.top / 1000 + 1.0)
+    # VSSPA tap ring, joined to the rail that ties the tap rows at both of their ends, and the
+    # separate substrate for the VSSPA ground just outside it
+    x1, y1, x2, y2 = tap_ring(cell, cell.dbbox())
+    box(cell, "met1", right + 0.5, 0.04, x2, 0.56)
+    box(cell, "met1", right + 0.5, 37.41, x2, 37.93)
+    box(cell, "subcut", x1 - 1.0, y1 - 1.0, x2 + 1.0, y2 + 1.0)
     return cell
 
 

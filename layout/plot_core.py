@@ -7,13 +7,16 @@ committed with this generator, the GDS is not.
 """
 
 import os
+import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bpa_layout import BLOCK_SPACE  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["bpa_drv", "bpa_out", "bpa_bias"]
-GAP = 20.0
 
 
 def main():
@@ -31,7 +34,7 @@ def main():
         cell.copy_tree(source.top_cell())
         box = cell.dbbox()
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP
+        x += box.width() + BLOCK_SPACE
     view = lay.LayoutView()
     index = view.create_layout(True)
     view.cellview(index).layout().assign(combined)

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure.series import MeasurementError, number, phasor, time_series
+from measure.series import MeasurementError, number, phasor, span, time_series
 
 # Below this segment phase the closed-form weights lose digits, so a series is used instead.
 SERIES_LIMIT = 0.5
@@ -68,15 +68,7 @@ def window_integrals(t, x, omega, t_from, t_to):
 def whole_cycles(t, f0, t_start, t_stop):
     """Return (t_from, t_stop, count) for the most whole cycles of f0 that end at t_stop."""
     f0 = number(f0, "f0", positive=True)
-    t_start = number(t_start, "t_start")
-    t_stop = number(t_stop, "t_stop")
-    if t_stop <= t_start:
-        raise MeasurementError(f"t_stop ({t_stop:.6e} s) must be after t_start ({t_start:.6e} s)")
-    if t_start < t[0] or t_stop > t[-1]:
-        raise MeasurementError(
-            f"window {t_start:.6e} to {t_stop:.6e} s is outside the record "
-            f"({t[0]:.6e} to {t[-1]:.6e} s)"
-        )
+    t_start, t_stop = span(t, t_start, t_stop, "t_start", "t_stop")
     period = 1.0 / f0
 
     # Allow for rounding when the window is an exact number of cycles

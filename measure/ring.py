@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure.rf import check_density
-from measure.series import MeasurementError, number, time_series
+from measure.series import MeasurementError, number, span, time_series
 
 # Fewest time points that a window must hold
 WINDOW_POINTS = 20
@@ -24,14 +24,7 @@ CROSSINGS = 3
 def window(t, x, t_from, t_to):
     """The samples of x from t_from to t_to, both ends included."""
     t, x = time_series(t, x)
-    t_from = number(t_from, "t_from")
-    t_to = number(t_to, "t_to")
-    if t_to <= t_from:
-        raise MeasurementError(f"window end {t_to:.6e} s is not after its start {t_from:.6e} s")
-    if t_from < t[0] or t_to > t[-1]:
-        raise MeasurementError(
-            f"window {t_from:.6e} to {t_to:.6e} s is outside the record ({t[0]:.6e} to {t[-1]:.6e} s)"
-        )
+    t_from, t_to = span(t, t_from, t_to, "t_from", "t_to")
     inside = (t >= t_from) & (t <= t_to)
     if np.count_nonzero(inside) < WINDOW_POINTS:
         raise MeasurementError(

@@ -68,3 +68,17 @@ def time_series(t, x, minimum=2):
             f"({t[index]:.6e} s then {t[index + 1]:.6e} s)"
         )
     return t, x
+
+
+def span(t, t_from, t_to, start="window start", end="window end"):
+    """Return t_from and t_to as floats, checked to be in order and inside the record t."""
+    t_from = number(t_from, start)
+    t_to = number(t_to, end)
+    if t_to <= t_from:
+        raise MeasurementError(f"{end} ({t_to:.6e} s) must be after {start} ({t_from:.6e} s)")
+    if t_from < t[0] or t_to > t[-1]:
+        raise MeasurementError(
+            f"window {t_from:.6e} to {t_to:.6e} s is outside the record "
+            f"({t[0]:.6e} to {t[-1]:.6e} s)"
+        )
+    return t_from, t_to

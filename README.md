@@ -79,8 +79,10 @@ output port shows no negative resistance.
 
 bpa_drv, bpa_out and bpa_bias pass DRC (the kit's KLayout deck and Magic) and LVS (netgen) in
 their own configurations, signoff/bpa_drv.toml, bpa_out.toml and bpa_bias.toml, each with one
-row of its own from a short bench. The drawn core, bpa_drv, bpa_out and bpa_bias from left to
-right (doc/core.png, written by layout/plot_core.py from build/gds):
+row of its own from a short bench. A VSSPA tap ring around bpa_out inside its substrate cut
+and a VSS tap ring around bpa_drv, 20 um apart, set the substrate link between the grounds. The
+drawn core, bpa_drv, bpa_out and bpa_bias from left to right (doc/core.png, written by
+layout/plot_core.py from build/gds):
 
 ![drawn core](doc/core.png)
 

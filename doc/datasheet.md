@@ -322,7 +322,11 @@ package table, and a 50 pF tester load on each detector pin.
 
 The driver, output stage and bias are drawn by one script (layout/bpa_layout.py), clean in
 the kit's DRC decks and LVS-matched by netgen. By the bounding boxes of the GDS that
-`make layout` writes, bpa_drv is 158.8 x 201.8 um, bpa_out 279.0 x 96.6 um (inside the
-substrate-cut marker, so its ground stays apart) and bpa_bias 205.5 x 400.9 um.
+`make layout` writes, bpa_drv is 163.1 x 206.1 um with its VSS tap ring, bpa_out
+226.4 x 120.5 um (its VSSPA tap ring inside the substrate-cut marker, so its ground stays apart)
+and bpa_bias 205.5 x 400.9 um. The blocks sit 20 um apart in the core; the two tap rings facing
+each other across that space set the substrate link between VSS and VSSPA, a few ohm to about
+600 ohm by the hand estimate of the design notes (Substrate link), and the amplifier is judged
+stable for every link from 1 ohm to open.
 
 ![drawn core](core.png)

@@ -447,17 +447,35 @@ passes DRC and LVS with its planted fault caught.
 
 ### Substrate link
 
-The link joins the VSSPA taps inside bpa_out's cut and the nearest VSS taps of bpa_drv. The
-kit's Magic technology file (SkyWater SKY130: Open Source rules and DRC, extract section) gives
-the p-well sheet as 4.4 kohm/sq and no bulk resistivity. VSSPA's tap rows in bpa_out are about
-100 um long and the nearest VSS tap of bpa_drv lies about 96 um away in the core drawing, so the
-surface path alone is near 4 kohm. A lightly doped bulk of 10 ohm cm, which the kit does not
-state, adds a path of the same order (two coplanar strips on a half-space: 2 rho K(k) / (K(k') L)
-with k = g / (g + 2 w), about 4 kohm for these strips). A heavily doped bulk under an epitaxial
-layer would take the link down to a few ohm. So the link may lie anywhere from a few ohm to a few
-kohm, and the stab bench judges mu from 1 ohm, a third of that few, to open. The nominal runs
-keep 10 ohm at 27 C. The tap ring around bpa_out and the ring of VSS taps facing it are not
-drawn yet (signoff/pending).
+What sets the link is drawn: a VSSPA tap ring, 1 um wide, 1 um outside everything else of
+bpa_out and inside its substrate cut, tied to the rail that joins the stage's tap rows; a VSS tap
+ring of the same width around bpa_drv, tied to the current sink's tap and, on the side that faces
+bpa_out, to the VSS plate of the capacitor array; and the space between the blocks' outlines in
+the core, BLOCK_SPACE = 20 um in layout/bpa_layout.py, which layout/plot_core.py uses to place
+the blocks. The two rings face each other over 118.5 um (the height of bpa_out's ring) with 21 um
+between their outer edges. bpa_bias lies on bpa_out's other side with its routing channel,
+about 70 um wide, between its edge and its nearest VSS taps, so its path is the weaker one and
+is left out of the figures below.
+
+The estimate, by hand from that geometry (numbers from the drawing of layout/bpa_layout.py as
+committed with this note, not from an extraction):
+- Surface path: the kit's Magic technology file (SkyWater SKY130: Open Source rules and DRC,
+  extract section) gives the p-well sheet as 4.4 kohm/sq, so 4.4 kohm x 21 / 118.5 = 780 ohm.
+- Bulk path: the kit states no bulk resistivity. Two coplanar strips of width w = 1 um with a
+  gap g = 21 um on a half-space of resistivity rho conduct R = 2 rho K(k) / (K(k') L), with
+  k = g / (g + 2 w) = 0.913, K(k) = 2.34 and K(k') = 1.64. A lightly doped bulk of 10 ohm cm
+  gives 2.4 kohm, and both paths together 590 ohm. A heavily doped bulk of 0.02 ohm cm under an
+  epitaxial layer gives 4.8 ohm.
+- The ring's own met1: bpa_out's ring is tied on its right, and its left side, which faces
+  bpa_drv, is about 265 um of 0.92 um met1 away each way round (125 mohm/sq), about 36 ohm each
+  and 18 ohm in parallel. The stage's inner tap rows reach the same substrate straight from the
+  VSSPA metal, so with a heavily doped bulk the link falls below the ring's figure.
+
+So the link lies between a few ohm and about 600 ohm with this drawing, and open would need a
+deep n-well. The stab bench judges mu for every link from 1 ohm, a third of that few, to open,
+and the nominal runs keep 10 ohm at 27 C. Drawing both rings moved no figure: at ss_hot
+full-mode output stayed 17.72 dBm, and at ss_cold mu_margin stayed 1.068 and 1.053 at 3.6 V
+(signoff sim pout and stab, extracted bpa_drv, bpa_out and bpa_bias, on this drawing).
 
 ## Model
 
