@@ -203,7 +203,7 @@ VDETR with a high-impedance meter, because each pin has 1 Mohm in series.
 
 ![detector reading](detector.png)
 
-The plot comes from `make datasheet-plots` at commit b9fc1ca (the stab and detector benches at
+The plot comes from `make datasheet-plots` at commit 1d50017 (the stab and detector benches at
 the four corners without mismatch, extracted drawn blocks with schematic bpa_det and bpa_cmp).
 
 ## Gain and stability
