@@ -49,13 +49,13 @@ law: extracted
 	cp $(BUILD)/signoff/birange_pa.sim.detector/spec/detector/tt/detector_points.csv measure/detector_law_points.csv
 	python3 -m measure.fit_detector_law measure/detector_law_points.csv
 
-# GDS of the drawn blocks
+# GDS of the drawn blocks, one layout file a block over layout/draw.py
+DRAWN := bpa_drv bpa_out bpa_bias
 layout:
-	$(PYTHON_EXE) layout/bpa_layout.py
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # their extracted netlists, each transistor's fingers merged into one device and the
 # drawn gate feeds' resistance added, which the amplifier's configuration simulates
-DRAWN := bpa_drv bpa_out bpa_bias
 FED   := bpa_drv bpa_out
 extracted: layout
 	@for cell in $(DRAWN); do \

@@ -165,7 +165,7 @@ the failing case, its severity, the fix taken and the run that covers it.
        ss_hot falls from 17.68 to 13.57 dBm with the drawn feeds' resistance.
      - high
      - layout/gate_feeds.py computes each RF gate feed's resistance from the geometry that
-       layout/bpa_layout.py records as it draws, with the kit's sheet and contact resistances,
+       the layout files of bpa_drv and bpa_out record as they draw, with the kit's sheet and contact resistances,
        and writes it into the merged netlists. The gate bars are fed from both ends and the
        lines widened.
      - `make extracted` prints every feed. Every bench of signoff/birange_pa.toml runs on the

@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bpa_layout import BLOCK_SPACE  # noqa: E402
+from draw import BLOCK_SPACE  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["bpa_drv", "bpa_out", "bpa_bias"]

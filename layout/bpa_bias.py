@@ -1,0 +1,486 @@
+"""bpa_bias: the mirror bias network with the class-A DAC."""
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (  # noqa: E402
+    HEAD, box, cap_mim_m3_1, cuts, fingers, label, layout, mos, nm, res_high_po, snap, tap,
+    write,
+)
+
+
+PORTS = "iref en mode b3 b2 b1 b0 vga vgb vgd vcas vcasd ibdrv vbn vbp vddpa vdd18 vss".split()
+SUPPLIES = ("vss", "vdd18", "vddpa")
+TRACK, SUPPLY_TRACK, TRACK_SPACE = 0.34, 0.8, 0.4
+BUS, SUPPLY_BUS = 0.4, 2.0
+
+
+def alternate(first, second, fingers):
+    return [first if i % 2 == 0 else second for i in range(fingers + 1)]
+
+
+def fet(kind, w, l, nets, gate, sides=None, gap=0.7, well=None):
+    sides = sides or ["t"] * (len(nets) - 1)
+    return {"kind": kind, "w": w, "l": l, "nets": nets, "gate": gate, "sides": sides,
+            "gap": gap, "well": well}
+
+
+def abut(entry):
+    """Share the first strip with the end strip of the entry before."""
+    entry["gap"] = -0.36
+    return entry
+
+
+def well_tap(net, thick=False, gap=0.8):
+    return {"kind": "ntap", "net": net, "thick": thick, "gap": gap, "well": net}
+
+
+def substrate_tap(thick=False, gap=1.2):
+    return {"kind": "ptap", "net": "vss", "thick": thick, "gap": gap, "well": None}
+
+
+def resistor(w, length, count, nets, gap=1.0):
+    return {"kind": "res", "w": w, "segment": length / count, "count": count, "nets": nets,
+            "gap": gap, "well": None}
+
+
+def capacitor(size, net, gap=1.6):
+    return {"kind": "cap", "size": size, "net": net, "gap": gap, "well": None}
+
+
+def draw_fet(row, entry, x, terminals):
+    kind, w, l, sides, nets = entry["kind"], entry["w"], entry["l"], entry["sides"], entry["nets"]
+    device = mos(row, x, 0.0, w, l, sides, thick=kind.endswith("hv"),
+                 pmos=kind.startswith("pfet"), marks=False)
+    strips = device["strips"]
+
+    # join each dummy's outer strip, gate pad and inner strip in met1
+    pad = (-0.72, -0.35)
+    if sides[0] == "d":
+        box(row, "met1", strips[0] - 0.13, pad[0], strips[1] + 0.13, pad[1])
+    if sides[-1] == "d":
+        box(row, "met1", strips[-2] - 0.13, pad[0], strips[-1] + 0.13, pad[1])
+
+    # diode strips up to the gate pad
+    bar = device["bars"].get("t")
+    diode = False
+    if bar:
+        pad_low, pad_high = bar[1] + 0.04, bar[3] - 0.04
+        for index, net in enumerate(nets):
+            if net != entry["gate"]:
+                continue
+            diode = True
+            centre = strips[index]
+            box(row, "met1", centre - 0.13, w - 0.1, centre + 0.13, pad_high)
+            if not bar[0] <= centre <= bar[2]:
+                box(row, "met1", min(centre, bar[0]), pad_low, max(centre, bar[2]), pad_high)
+
+    for index, net in enumerate(nets):
+        terminals.append((net, "sd", strips[index], 0.0, "met1"))
+    if bar and not diode:
+        terminals.append((entry["gate"], "gate", (bar[0] + bar[2]) / 2, bar[3] - 0.04, "met1"))
+    return device["length"], w
+
+
+def draw_tap(row, entry, x, terminals):
+    tap(row, x, 0.0, x + 0.6, 2.0, ntap=entry["kind"] == "ntap", thick=entry["thick"])
+    terminals.append((entry["net"], "sd", x + 0.3, 0.04, "met1"))
+    return 0.6, 2.0
+
+
+def draw_resistor(row, entry, x, terminals):
+    w, segment, count = entry["w"], entry["segment"], entry["count"]
+    pitch = w + 1.0
+    heads = [res_high_po(row, x + k * pitch, 0.0, w, segment) for k in range(count)]
+
+    # series chain, tops and bottoms joined in turn
+    for k in range(count - 1):
+        end = 1 if k % 2 == 0 else 0
+        left, right = heads[k][end], heads[k + 1][end]
+        box(row, "met1", left[0], left[1] + 0.5, right[2], left[3] - 0.5)
+    first, second = entry["nets"]
+    terminals.append((first, "sd", x + w / 2, -HEAD, "met1"))
+    if count % 2:
+        terminals.append((second, "gate", x + (count - 1) * pitch + w / 2, segment + HEAD, "met1"))
+    else:
+        terminals.append((second, "sd", x + (count - 1) * pitch + w / 2, -HEAD, "met1"))
+    return count * pitch - 1.0, segment
+
+
+def draw_capacitor(row, entry, x, terminals):
+    size = entry["size"]
+    cap_mim_m3_1(row, x, 0.0, size, size)
+
+    # top plate down to a met3 landing clear of the bottom plate
+    centre = x + size / 2
+    box(row, "met4", centre - 1.0, -3.5, centre + 1.0, 0.0)
+    box(row, "met3", centre - 1.0, -3.5, centre + 1.0, -2.5)
+    cuts(row, "via3", centre - 0.9, -3.41, centre + 0.9, -2.59)
+    terminals.append((entry["net"], "sd", centre, -3.5, "met3"))
+    return size, size
+
+
+DRAW = {"nfet": draw_fet, "pfet": draw_fet, "nfet_hv": draw_fet, "pfet_hv": draw_fet,
+        "ntap": draw_tap, "ptap": draw_tap, "res": draw_resistor, "cap": draw_capacitor}
+
+
+STRIP = (-1.65, -1.2)
+
+
+def tap_strip(cell, x1, x2, ntap, thick):
+    """A tap under a whole row, with licon and li only, so that met1 drops cross it."""
+    y1, y2 = STRIP
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm" if ntap else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    if thick:
+        box(cell, "hvi", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+
+def draw_row(name, entries):
+    """Draw one row at y = 0 in a cell of its own and list its terminals."""
+    row = layout.create_cell(name)
+    terminals, placed = [], []
+    x = 0.0
+    for entry in entries:
+        x += entry["gap"]
+        length, height = DRAW[entry["kind"]](row, entry, x, terminals)
+        placed.append((entry, x, x + length, height))
+        x += length
+
+    # tap strips under the devices, in li, joined to the tap entries
+    runs = []
+    for entry, left, right, height in placed:
+        if entry["kind"] in ("res", "cap"):
+            continue
+        net = entry["well"] or "substrate"
+        hv = entry["kind"].endswith("hv") or entry.get("thick", False)
+        if runs and runs[-1][0] == net and runs[-1][4] == hv:
+            runs[-1][2] = right
+            runs[-1][3] = max(runs[-1][3], height)
+            runs[-1][5].append((entry, left))
+        else:
+            runs.append([net, left, right, height, hv, [(entry, left)]])
+    for net, left, right, height, hv, members in runs:
+        tap_strip(row, left, right, net != "substrate", hv)
+        for entry, x in members:
+            if entry["kind"] in ("ntap", "ptap"):
+                box(row, "li", x + 0.04, STRIP[0] + 0.04, x + 0.56, 0.2)
+
+    # wells, one for each run of entries on the same net
+    for net, left, right, height, hv, _ in runs:
+        if net != "substrate":
+            margin = 0.6 if hv else 0.45
+            box(row, "nwell", left - margin, STRIP[0] - margin, right + margin,
+                height + 0.72 + margin)
+
+    # thick oxide marks
+    thick = [p for p in placed if p[0]["kind"].endswith("hv") or p[0].get("thick")]
+    if thick:
+        box(row, "hvi", min(p[1] for p in thick) - 0.7, STRIP[0] - 0.7,
+            max(p[2] for p in thick) + 0.7, max(p[3] for p in thick) + 1.5)
+    nfets = [p for p in placed if p[0]["kind"] == "nfet_hv"]
+    if nfets:
+        box(row, "hvntm", min(p[1] for p in nfets) - 0.185, -0.185,
+            max(p[2] for p in nfets) + 0.185, max(p[3] for p in nfets) + 0.185)
+
+    # one implant mark over a run of resistors
+    resistors = [p for p in placed if p[0]["kind"] == "res"]
+    if resistors:
+        box(row, "rpm", min(p[1] for p in resistors) - 0.2, -HEAD - 0.2,
+            max(p[2] for p in resistors) + 0.2, max(p[3] for p in resistors) + HEAD + 0.2)
+    caps = [p for p in placed if p[0]["kind"] == "cap"]
+    if caps:
+        left = min(p[1] for p in caps)
+        box(row, "met3", left - 0.5, -0.5, max(p[2] for p in caps) + 0.5, max(p[3] for p in caps) + 0.5)
+        terminals.append(("vss", "sd", left - 0.3, -0.5, "met3"))
+    return row, terminals
+
+
+def bias_rows():
+    """Device rows from the bottom up."""
+    rows = []
+
+    # reference and sinks, then the PTAT pair, common centroid
+    sinks = ["vss", "cas_gate", "vss", "pb18", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c",
+             "vss", "pb18_cas", "pb18_cas"]
+    ptat_b = ["pt_s", "ppt", "pt_s"]
+    ptat_a = ["vss", "pt_a", "vss"]
+    rows.append([
+        substrate_tap(gap=0.0),
+        fet("nfet", 4, 4, ["vss", "vss", "sink_ppa_c", "vss", "npt", "vss"], "npt",
+            sides=["d", "t", "t", "t", "t"], gap=1.2),
+        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 11 + ["d"])),
+        fet("nfet", 10, 2, ["pt_s"] + ptat_b, "pt_a", sides=["d", "t", "t"], gap=2.0),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        fet("nfet", 10, 2, ptat_a, "pt_a"),
+        fet("nfet", 10, 2, ptat_b, "pt_a"),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
+        fet("nfet", 10, 2, ptat_a, "pt_a"),
+        fet("nfet", 10, 2, ptat_b, "pt_a"),
+        abut(fet("nfet", 10, 2, ptat_b + ["pt_s"], "pt_a", sides=["t", "t", "d"])),
+        substrate_tap(),
+    ])
+
+    # replicas, pull-downs and the vgd and cascode stacks
+    rows.append([
+        substrate_tap(gap=0.0),
+        fet("nfet", 2, 2, ["vss", "vbn"], "vbn", gap=1.2),
+        fet("nfet", 1, 0.15, ["vss", "vga"], "en_n"),
+        fet("nfet", 1, 0.15, ["vss", "ibdrv"], "en_n"),
+        fet("nfet", 1, 0.8, ["vss", "vgb"], "gb_off"),
+        fet("nfet", 2.5, 0.15, alternate("vss", "vgb", 64), "vgb"),
+        fet("nfet", 5, 0.15, alternate("vss", "vgd", 4), "gd_g"),
+        fet("nfet", 5, 0.15, alternate("vss", "cas_low", 16), "cas_low"),
+        fet("nfet", 5, 0.15, alternate("vss", "casd_low", 4), "casd_low"),
+        substrate_tap(),
+    ])
+
+    # decode, n side
+    logic = [substrate_tap(gap=0.0)]
+    logic.append(fet("nfet", 1, 0.15, ["vss", "en_n"], "en", gap=1.2))
+    logic.append(fet("nfet", 1, 0.15, ["vss", "mode_n"], "mode"))
+    stacks = [("full_n", "nand_full_s", "en", "mode"), ("bo_n", "nand_bo_s", "en", "mode_n")]
+    stacks += [(f"bit{k}_n", f"nand_bit{k}_s", "full", f"b{k}") for k in range(4)]
+    stacks += [("fd_n", "fd_s", "full", "dly"), ("bod_n", "bod_s", "en", "fd_n")]
+    for out, middle, top, bottom in stacks:
+        logic.append(fet("nfet", 2, 0.15, [out, middle], top))
+        logic.append(fet("nfet", 2, 0.15, [middle, "vss"], bottom))
+    for out, gate in (("full", "full_n"), ("dly_n", "dly_rc"), ("dly", "dly_n")):
+        logic.append(fet("nfet", 1, 0.15, ["vss", out], gate))
+    logic.append(fet("nfet", 1, 0.15, ["vss", "gb_off"], "full"))
+    logic.append(fet("nfet", 1, 0.15, ["gb_off", "vss"], "dly"))
+    logic.append(substrate_tap())
+    rows.append(logic)
+
+    # decode, p side
+    logic = [well_tap("vdd18", gap=0.0)]
+    for out, gate in (("en_n", "en"), ("mode_n", "mode"), ("full", "full_n"), ("dly_n", "dly_rc"),
+                      ("dly", "dly_n")):
+        logic.append(fet("pfet", 2, 0.15, ["vdd18", out], gate, well="vdd18"))
+    pairs = [("full_n", "en", "mode"), ("bo_n", "en", "mode_n"), ("fd_n", "full", "dly"),
+             ("bod_n", "en", "fd_n")]
+    pairs += [(f"bit{k}_n", "full", f"b{k}") for k in range(4)]
+    for out, first, second in pairs:
+        logic.append(fet("pfet", 2, 0.15, ["vdd18", out], first, well="vdd18"))
+        logic.append(fet("pfet", 2, 0.15, [out, "vdd18"], second, well="vdd18"))
+    logic.append(fet("pfet", 4, 0.15, ["vdd18", "nor_gb_s"], "full", well="vdd18"))
+    logic.append(fet("pfet", 4, 0.15, ["nor_gb_s", "gb_off"], "dly", well="vdd18"))
+    logic.append(well_tap("vdd18"))
+    rows.append(logic)
+
+    # leg switches
+    switches = [well_tap("vdd18", gap=0.0)]
+    for w, fingers, source, drain, gate in (
+            (2, 1, "p18_switch", "pb18", "vss"), (2, 1, "ppt_switch", "ppt", "vss"),
+            (8, 2, "sw_base", "vga", "full_n"), (4, 1, "sw_bit0", "vga", "bit0_n"),
+            (8, 1, "sw_bit1", "vga", "bit1_n"), (8, 2, "sw_bit2", "vga", "bit2_n"),
+            (8, 4, "sw_bit3", "vga", "bit3_n"), (8, 1, "sw_bo", "vga", "bo_n"),
+            (4, 1, "sw_gb", "vgb", "gb_off"), (8, 1, "sw_drv_full", "ibdrv", "fd_n"),
+            (6, 1, "sw_drv_bo", "ibdrv", "bod_n")):
+        switches.append(fet("pfet", w, 0.15, alternate(source, drain, fingers), gate, well="vdd18"))
+    switches.append(well_tap("vdd18"))
+    rows.append(switches)
+
+    # leg cascodes, 4 um fingers
+    cascodes = [well_tap("vdd18", gap=0.0)]
+    for fingers, source, drain in (
+            (1, "p18_drain", "p18_switch"), (1, "ppt_drain", "ppt_switch"), (1, "vbn_drain", "vbn"),
+            (1, "pt_drain", "pt_a"), (1, "npt_drain", "npt"), (8, "dac_base", "sw_base"),
+            (2, "dac_bit0", "sw_bit0"), (4, "dac_bit1", "sw_bit1"), (8, "dac_bit2", "sw_bit2"),
+            (16, "dac_bit3", "sw_bit3"), (5, "dac_bo", "sw_bo"), (9, "gb_leg", "sw_gb"),
+            (10, "drv_full", "sw_drv_full"), (7, "drv_bo", "sw_drv_bo")):
+        cascodes.append(fet("pfet", 4, 0.15, alternate(source, drain, fingers), "pb18_cas",
+                            well="vdd18"))
+    cascodes.append(well_tap("vdd18"))
+    rows.append(cascodes)
+
+    # class-A DAC round the reference, then the other mirror legs
+    # Every unit is two fingers on one drain strip, mirrored about xp18_ref, and the
+    # bit0 unit is split across it.
+    order = ["dac_bit3", "dac_base", "dac_bit2", "dac_bit3", "dac_bit1", "dac_bit3", "dac_bit2",
+             "dac_base", "dac_bit3"]
+    left = ["vdd18", "vdd18"]
+    for net in order:
+        left += [net, "vdd18"]
+    left.append("dac_bit0")
+    right = ["dac_bit0", "vdd18"]
+    for net in reversed(order):
+        right += [net, "vdd18"]
+    right.append("vdd18")
+    unit = 5.46
+    mirror = [well_tap("vdd18", gap=0.0)]
+    mirror.append(fet("pfet", unit, 0.5, left, "pb18", sides=["d"] + ["t"] * 19, gap=0.8,
+                      well="vdd18"))
+    mirror.append(fet("pfet", 5.2, 0.5, ["vdd18", "p18_drain"], "pb18", well="vdd18"))
+    mirror.append(fet("pfet", unit, 0.5, right, "pb18", sides=["t"] * 19 + ["d"], well="vdd18"))
+    mirror.append(fet("pfet", 7.565, 0.5, alternate("vdd18", "dac_bo", 3), "pb18", well="vdd18"))
+    for w, fingers, drain, gate in (
+            (5.2, 1, "pcas_top", "pcas_top"), (5.2, 1, "vbn_drain", "pb18"),
+            (5.2, 1, "pt_drain", "pb18"), (9.45, 6, "gb_leg", "pb18"), (11.85, 2, "vgd", "pb18"),
+            (5.2, 1, "ppt_drain", "ppt"), (5.2, 1, "npt_drain", "ppt"),
+            (9.68, 5, "drv_full", "ppt"), (6.775, 4, "drv_bo", "ppt")):
+        mirror.append(fet("pfet", w, 0.5, alternate("vdd18", drain, fingers), gate, well="vdd18"))
+    mirror.append(fet("pfet", 4, 2, ["vdd18", "vbp"], "vbp", well="vdd18"))
+    mirror.append(well_tap("vdd18"))
+    rows.append(mirror)
+
+    # thick cascodes, and the class-A replica beside its own
+    rows.append([
+        substrate_tap(thick=True, gap=0.0),
+        fet("nfet_hv", 4, 0.5, ["sink_ppa_c", "pbpa"], "vdd18", gap=1.5),
+        fet("nfet_hv", 4, 0.5, ["sink_casd_c", "casd_gate"], "vdd18"),
+        fet("nfet_hv", 4, 0.5, ["cas_mid", "cas_top"], "cas_top"),
+        fet("nfet_hv", 4, 0.5, ["casd_mid", "casd_top"], "casd_top"),
+        fet("nfet_hv", 10, 0.5, alternate("vga", "rep_x", 5), "vcas_rep"),
+        fet("nfet", 2.5, 0.15, ["vss", "rep_x", "vss"], "vga", gap=3.0),
+        substrate_tap(),
+    ])
+
+    # VDDPA mirror, then the shift and follower devices each in their own well
+    row = [well_tap("vddpa", thick=True, gap=0.0)]
+    row.append(fet("pfet_hv", 10, 1, alternate("vddpa", "vcas", 9), "pbpa", well="vddpa"))
+    row.append(fet("pfet_hv", 10, 1, ["vddpa", "cas_top", "vddpa", "casd_top", "vddpa", "pbpa"],
+                   "pbpa", well="vddpa"))
+    row.append(fet("pfet_hv", 10, 1, alternate("vcasd", "vddpa", 9), "pbpa", well="vddpa"))
+    for top, out, gate in (("cas_top", "vcas", "cas_gate"), ("casd_top", "vcasd", "casd_gate")):
+        row.append(well_tap(top, thick=True, gap=4.0))
+        row.append(fet("pfet_hv", 10, 1, [top, gate, top], gate, well=top))
+        row.append(well_tap(out, thick=True, gap=4.0))
+        row.append(fet("pfet_hv", 10, 1, alternate(out, "vss", 18), gate, well=out))
+    rows.append(row)
+
+    # poly resistors, long ones in series segments
+    rows.append([
+        resistor(0.35, 720, 12, ("vddpa", "vcas_rep"), gap=0.0),
+        resistor(0.35, 20, 1, ("vcas_rep", "vcas")),
+        resistor(0.69, 80, 2, ("pcas_top", "pb18_cas")),
+        resistor(0.69, 100, 2, ("full", "dly_rc")),
+        resistor(0.69, 130, 2, ("vgd", "gd_g")),
+        resistor(0.69, 139, 2, ("gd_g", "vss")),
+        resistor(0.69, 90, 2, ("cas_mid", "cas_low")),
+        resistor(0.69, 109, 2, ("casd_mid", "casd_low")),
+        resistor(0.69, 9.8, 1, ("pt_s", "vss")),
+    ])
+
+    # decoupling on one vss plate
+    rows.append([capacitor(11, "dly_rc", gap=0.0), capacitor(22, "vga"), capacitor(22, "vgb"),
+                 capacitor(32, "vgd")])
+    return rows
+
+
+def channel_height(nets):
+    widths = [SUPPLY_TRACK if net in SUPPLIES else TRACK for net in nets]
+    return max(2.0, 2.0 + sum(widths) + TRACK_SPACE * max(0, len(widths) - 1))
+
+
+def bpa_bias():
+    cell = layout.create_cell("bpa_bias")
+
+    # rows at y = 0, each in a cell of its own
+    drawn = []
+    for index, entries in enumerate(bias_rows()):
+        row, terminals = draw_row(f"bias_row{index}", entries)
+        drawn.append((row, terminals))
+
+    # nets that need a wire: ports, and nets with two or more terminals
+    places, channels = {}, {}
+    for index, (_, terminals) in enumerate(drawn):
+        for net, side, x, _, _ in terminals:
+            places.setdefault(net, set()).add((side, index, round(x, 3)))
+            channels.setdefault(net, set()).add((side, index))
+    wired = {net for net in places if net in PORTS or len(places[net]) > 1}
+    bussed = sorted(net for net in wired if net in PORTS or len(channels[net]) > 1)
+
+    # tracks of each channel, supplies next to the devices
+    def tracks(side, index):
+        nets = sorted({t[0] for t in drawn[index][1] if t[1] == side and t[0] in wired},
+                      key=lambda net: (net not in SUPPLIES, net))
+        return nets
+
+    # stack rows and channels upwards
+    track_y = {}
+    level = 0.0
+    for index, (row, terminals) in enumerate(drawn):
+        below = tracks("sd", index)
+        height = channel_height(below)
+        bounds = row.bbox()
+        offset = level + height - bounds.bottom / 1000
+        y = offset + bounds.bottom / 1000 - 1.0
+        for net in below:
+            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+            track_y[("sd", index, net)] = (y - width / 2, width)
+            y -= width + TRACK_SPACE
+        cell.insert(db.CellInstArray(row.cell_index(), db.Trans(0, nm(snap(offset)))))
+        top = offset + bounds.top / 1000
+        above = tracks("gate", index)
+        y = top + 1.0
+        for net in above:
+            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+            track_y[("gate", index, net)] = (y + width / 2, width)
+            y += width + TRACK_SPACE
+        drawn[index] = (row, terminals, offset)
+        level = top + channel_height(above)
+
+    # bus lines left of the rows, one per net
+    bus_x = {}
+    x = -2.0
+    for net in bussed:
+        width = SUPPLY_BUS if net in SUPPLIES else BUS
+        bus_x[net] = (x - width, x)
+        x -= width + 0.4
+
+    # drops from terminals to their tracks
+    spans = {}
+    for index, (row, terminals, offset) in enumerate(drawn):
+        for net, side, x, y, metal in terminals:
+            if net not in wired:
+                continue
+            centre, width = track_y[(side, index, net)]
+            y += offset
+            if metal == "met1":
+                end = centre - 0.16 if side == "sd" else centre + 0.16
+                box(cell, "met1", x - 0.13, y, x + 0.13, end)
+                box(cell, "via", x - 0.075, centre - 0.075, x + 0.075, centre + 0.075)
+            else:
+                box(cell, "met3", x - 0.2, y, x + 0.2, centre - 0.2)
+                box(cell, "via2", x - 0.1, centre - 0.1, x + 0.1, centre + 0.1)
+            left, right = spans.get((side, index, net), (x, x))
+            spans[(side, index, net)] = (min(left, x), max(right, x))
+
+    # tracks in met2, out to the bus where the net has one
+    reach = {}
+    for (side, index, net), (left, right) in spans.items():
+        centre, width = track_y[(side, index, net)]
+        if net in bus_x:
+            bus_left, bus_right = bus_x[net]
+            box(cell, "met2", bus_left, centre - width / 2, right + 0.3, centre + width / 2)
+            cuts(cell, "via2", bus_left + 0.1, centre - width / 2 + 0.07, bus_right - 0.1,
+                 centre + width / 2 - 0.07)
+            low, high = reach.get(net, (centre, centre))
+            reach[net] = (min(low, centre - width / 2), max(high, centre + width / 2))
+        else:
+            box(cell, "met2", left - 0.3, centre - width / 2, right + 0.3, centre + width / 2)
+
+    # bus lines and port labels
+    for net, (low, high) in reach.items():
+        left, right = bus_x[net]
+        if high - low < 1.0:
+            low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
+        box(cell, "met3", left, low, right, high)
+        if net in PORTS:
+            middle = (low + high) / 2
+            label(cell, "met3", net, left, middle - 0.5, right, middle + 0.5)
+
+    cell.flatten(True)
+    return cell
+
+
+if __name__ == "__main__":
+    write(bpa_bias(), "bpa_bias")

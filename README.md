@@ -147,7 +147,7 @@ Other targets serve design work:
 | folder | contents |
 |---|---|
 | cells/ | bpa_drv, bpa_out, bpa_bias, bpa_det and bpa_cmp, one block a file |
-| layout/ | bpa_layout.py, which draws bpa_drv, bpa_out and bpa_bias into build/gds with klayout.db and records each RF gate feed's segments beside the GDS (CELL.feeds.json); merge_fingers.py, which writes each extracted transistor's fingers as one device into build/merged; gate_feeds.py, which turns the recorded feeds into ohms and writes them as resistors into the merged netlists of bpa_drv and bpa_out; plot_core.py, the generator of doc/core.png |
+| layout/ | draw.py, the drawing primitives (device rows, straps, cuts, taps and tap rings, res_high_po, MIM capacitors, labels and pins), and one file a drawn block (bpa_drv.py, bpa_out.py, bpa_bias.py), each drawing its block into build/gds with klayout.db; the files of bpa_drv and bpa_out record each RF gate feed's segments beside the GDS (CELL.feeds.json); merge_fingers.py, which writes each extracted transistor's fingers as one device into build/merged; gate_feeds.py, which turns the recorded feeds into ohms and writes them as resistors into the merged netlists of bpa_drv and bpa_out; plot_core.py, the generator of doc/core.png |
 | top/ | bpa_analog.sp, the assembly with pad loads and the estimated loads of the routing between the blocks |
 | rtl/ | bpa_seq.sv, the self-test sequencer |
 | model/ | bpa_pa.va, the Verilog-A model; fit.py and model_bench.py, its fit and the model bench; sweeps.py, the generator of the sweeps in doc/; params_tt.json, the tt fit |

@@ -320,7 +320,8 @@ package table, and a 50 pF tester load on each detector pin.
 
 ## Layout
 
-The driver, output stage and bias are drawn by one script (layout/bpa_layout.py), clean in
+The driver, output stage and bias are drawn by one script each (layout/bpa_drv.py, bpa_out.py
+and bpa_bias.py over the drawing primitives of layout/draw.py), clean in
 the kit's DRC decks and LVS-matched by netgen. By the bounding boxes of the GDS that
 `make layout` writes, bpa_drv is 163.1 x 206.1 um with its VSS tap ring, bpa_out
 226.4 x 120.5 um (its VSSPA tap ring inside the substrate-cut marker, so its ground stays apart)

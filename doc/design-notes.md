@@ -331,8 +331,8 @@ ss_cold with the 360 ohm shunt and the 4.0 nH coil against 1.068 now at the corn
 ### Gate feed resistance
 
 The extraction is capacitance only and the kit's transistor models hold no gate resistance, so
-the series resistance of the drawn RF gate feeds has to be added by hand. layout/bpa_layout.py
-records each feed's segments as it draws them (layer, length, width, cut counts, and whether a
+the series resistance of the drawn RF gate feeds has to be added by hand. The layout files of
+bpa_drv and bpa_out record each feed's segments as it draws them (layer, length, width, cut counts, and whether a
 bar or finger is fed from one end or both) in build/gds/CELL.feeds.json, and layout/gate_feeds.py,
 which `make extracted` runs after the finger merge, turns them into ohms with the sheet and
 contact resistances of the extract section of the kit's Magic technology file, "SkyWater SKY130:
@@ -451,13 +451,13 @@ What sets the link is drawn: a VSSPA tap ring, 1 um wide, 1 um outside everythin
 bpa_out and inside its substrate cut, tied to the rail that joins the stage's tap rows; a VSS tap
 ring of the same width around bpa_drv, tied to the current sink's tap and, on the side that faces
 bpa_out, to the VSS plate of the capacitor array; and the space between the blocks' outlines in
-the core, BLOCK_SPACE = 20 um in layout/bpa_layout.py, which layout/plot_core.py uses to place
+the core, BLOCK_SPACE = 20 um in layout/draw.py, which layout/plot_core.py uses to place
 the blocks. The two rings face each other over 118.5 um (the height of bpa_out's ring) with 21 um
 between their outer edges. bpa_bias lies on bpa_out's other side with its routing channel,
 about 70 um wide, between its edge and its nearest VSS taps, so its path is the weaker one and
 is left out of the figures below.
 
-The estimate, by hand from that geometry (numbers from the drawing of layout/bpa_layout.py as
+The estimate, by hand from that geometry (numbers from the drawing of layout/bpa_drv.py and bpa_out.py as
 committed with this note, not from an extraction):
 - Surface path: the kit's Magic technology file (SkyWater SKY130: Open Source rules and DRC,
   extract section) gives the p-well sheet as 4.4 kohm/sq, so 4.4 kohm x 21 / 118.5 = 780 ohm.
