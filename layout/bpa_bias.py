@@ -1,4 +1,4 @@
-"""bpa_bias: the mirror bias network with the class-A DAC."""
+# bpa_bias layout
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""bpa_drv: the cascode driver, its capacitor array and its VSS tap ring."""
+# bpa_drv layout
 
 import os
 import sys

@@ -1,5 +1,4 @@
-"""bpa_out: the split class-A/class-B output stage under its thick-oxide cascode, in its own
-substrate cut with a VSSPA tap ring."""
+# bpa_out layout
 
 import os
 import sys

@@ -1,10 +1,4 @@
-"""Drawing primitives of the birange-pa core: layers, shapes and cut arrays, device rows with
-their fingers and dummies, straps, taps and tap rings, res_high_po, MIM capacitors, labels and
-pins, and the record of each RF gate feed's segments for layout/gate_feeds.py.
-
-Each block has a file of its own in layout/ that draws it from these (bpa_drv.py, bpa_out.py,
-bpa_bias.py, bpa_det.py, bpa_cmp.py); `make layout` runs them all.
-"""
+# Drawing primitives of the birange-pa core
 
 import json
 import os
