@@ -51,8 +51,10 @@ law: extracted
 
 # GDS of the drawn blocks, one layout file a block over layout/draw.py
 DRAWN := bpa_drv bpa_out bpa_bias
+RATED := bpa_drv bpa_out
 layout:
 	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+	python3 layout/current_density.py $(RATED)
 
 # their extracted netlists, each transistor's fingers merged into one device and the
 # drawn gate feeds' resistance added, which the amplifier's configuration simulates

@@ -6,8 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (  # noqa: E402
     HEAD, RING_WIDTH, box, cap_column, cap_mim_m3_1, cuts, drains, fingers, gate_bar, label, layout,
-    m1_stub, nfet_01v8, nfet_g5v0d10v5, record, res_high_po, run, sheet, sources, stack, strap,
-    tap, tap_ring, write,
+    m1_stub, nfet_01v8, nfet_g5v0d10v5, rate_strips, rated, record, res_high_po, run, sheet, sources,
+    stack, strap, tap, tap_ring, write,
 )
 
 
@@ -70,10 +70,13 @@ def bpa_drv():
     box(cell, "met3", 92.0, 2.1, 94.0, base)
     cuts(cell, "via2", 92.085, 2.185, 93.915, 3.845)
 
-    # gain device
-    gain = nfet_01v8(cell, 45.0, 10.0, 5.0, ["b"] * 12)
+    # gain device; its strips are as wide as the pitch allows, because the half of a strip
+    # that runs past its strap carries half of its two fingers' current
+    gain = nfet_01v8(cell, 45.0, 10.0, 5.0, ["b"] * 12, strip=0.37)
     strap(cell, gain, 10.2, 12.4, sources(gain))
     strap(cell, gain, 12.6, 14.8, drains(gain))
+    rate_strips(cell, "M1 drain", gain, (10.0, 15.0), (12.6, 14.8), "driver", 2 / 12)
+    rate_strips(cell, "M1 source", gain, (10.0, 15.0), (10.2, 12.4), "driver", 2 / 12)
     tap(cell, 43.5, 10.0, 44.3, 15.0)
     stack(cell, 43.54, 10.04, 44.26, 15.0, "met1", "met3")
     box(cell, "met3", 43.54, 15.0, 44.26, base)
@@ -112,6 +115,11 @@ def bpa_drv():
         strap(cell, row, middle + 0.15, row["y"] + 9.8, drains(row))
         box(cell, "met2", 97.5, row["y"] + 0.2, 100.2, middle - 0.15)
         box(cell, "met2", 117.3, middle + 0.15, 121.0, row["y"] + 9.8)
+    for row, name in ((low, "M2 lower row"), (high, "M2 upper row")):
+        middle = row["y"] + 5.0
+        span = (row["y"], row["y"] + row["w"])
+        rate_strips(cell, f"{name} drain", row, span, (middle + 0.15, row["y"] + 9.8), "driver", 2 / 40)
+        rate_strips(cell, f"{name} source", row, span, (row["y"] + 0.2, middle - 0.15), "driver", 2 / 40)
     box(cell, "hvi", 97.8, 12.0, 119.5, 37.0)
     box(cell, "hvntm", 99.815, 13.815, 117.745, 35.255)
     tap(cell, 98.5, 12.8, 118.5, 13.3, thick=True)
@@ -124,12 +132,16 @@ def bpa_drv():
     box(cell, "met2", 51.0, 12.6, 99.5, 14.8)
     box(cell, "met2", 97.5, 12.6, 99.5, 29.97)
 
-    # drvo to the load resistor
+    # drvo to the load resistor, and out to the pin below the drain straps; the upper row's
+    # half of the current comes down the 2 um riser, the whole of it leaves through the pin
     box(cell, "met2", 119.0, 19.1, 121.0, 34.87)
     load = res_high_po(cell, 124.0, 20.0, 5.0, 5.2)
     box(cell, "met2", 119.0, 18.0, 124.5, 20.0)
     stack(cell, 124.1, 17.9, 128.9, 19.9, "met1", "met2")
-    label(cell, "met2", "drvo", 119.0, 18.0, 121.0, 20.0)
+    box(cell, "met2", 117.8, 14.5, 122.0, 19.2)
+    label(cell, "met2", "drvo", 117.8, 14.5, 122.0, 16.0)
+    rated(cell, "drvo riser", "driver", 0.5, metals=[("met2", 2.0)])
+    rated(cell, "drvo pin", "driver", 1.0, metals=[("met2", 4.2)])
 
     # cascode gate to its capacitors
     gate = low["bars"]["t"]
@@ -145,6 +157,7 @@ def bpa_drv():
     stack(cell, 124.2, 25.26, 128.8, 27.26, "met1", "met4")
     box(cell, "met4", 128.0, 25.26, 131.0, base + 0.5)
     label(cell, "met4", "vddpa", 128.0, 30.0, 131.0, 32.0)
+    rated(cell, "VDDPA strap", "driver", 1.0, metals=[("met4", 3.0)])
 
     # VSS tap ring; it joins the sink's tap below and the capacitors' VSS plate on the side that
     # faces bpa_out

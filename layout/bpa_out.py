@@ -8,8 +8,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (  # noqa: E402
     LAYERS, box, cap_mim_m3_1, cuts, drain_strips, drains, either, fingers, label, layout,
-    nfet_01v8, nfet_g5v0d10v5, nm, record, res_high_po, run, sheet, source_strips, sources,
-    stack, strap, tap, tap_ring, vias, write,
+    nfet_01v8, nfet_g5v0d10v5, nm, rate_strips, rated, record, res_high_po, run, sheet,
+    source_strips, sources, stack, strap, tap, tap_ring, vias, write,
 )
 
 
@@ -35,12 +35,6 @@ def bpa_out():
     second X sheet, AB2 (drains down, sources up), the second VSSPA bus. X never crosses
     RFOUT, and each X sheet carries its pair's current straight across, so the only
     current that runs along the array is the drain's, in the RFOUT sheet to its right end.
-
-    Current density, at about 50 mA of stage current (ff_cold, full drive) and the
-    estimated aluminium limits of 0.65 mA/um for met1 and met2 and 1.5 mA/um for met3
-    and met4 (the kit itself gives none): the RFOUT sheet is 14.5 um of met2, met3 and
-    met4 (52 mA); each VSSPA bus is 10 um of met3 and met4 (30 mA) and carries one pair;
-    an X sheet carries 0.26 mA per um of its length.
     """
     cell = layout.create_cell("bpa_out")
     x0 = 165.0
@@ -55,10 +49,12 @@ def bpa_out():
                     spans=split(1.6, 2.5, outer))
     ab2 = nfet_01v8(cell, x0, 33.64, 2.5, ["d"] + ["t" if p == "A" else "b" for p in pattern] + ["d"],
                     spans=split(33.64, 2.5, drains_ab))
-    strap(cell, ab1, 1.8, 2.7, sources(ab1))
-    strap(cell, ab1, 3.0, 3.9, drains(ab1))
-    strap(cell, ab2, 33.84, 34.74, drains(ab2))
-    strap(cell, ab2, 35.04, 35.94, sources(ab2))
+    # the straps reach the diffusion's edge, three vias a strip, because two carry half of
+    # their rated current at full drive
+    strap(cell, ab1, 1.6, 2.7, sources(ab1))
+    strap(cell, ab1, 3.0, 4.1, drains(ab1))
+    strap(cell, ab2, 33.64, 34.74, drains(ab2))
+    strap(cell, ab2, 35.04, 36.14, sources(ab2))
 
     # cascode, 2.25 mm in two rows of 10 um fingers fed from both ends; sources get the smaller
     # part of each finger (4.1 um), drains the larger (5.2 um), which makes the RFOUT sheet taller
@@ -73,6 +69,14 @@ def bpa_out():
     for row in (mc1, mc2):
         box(cell, "hvntm", x0 - 0.185, row["y"] - 0.185, x0 + row["length"] + 0.185, row["y"] + 10.185)
     box(cell, "hvi", x0 - 3.0, 5.92, x0 + 101.5, 31.82)
+
+    # current density: an inner strip serves two fingers of the stage's current
+    share = 2 / (len(mc1["sides"]) + len(mc2["sides"]))
+    rate_strips(cell, "MC drain", mc1, (11.39, 17.04), (11.64, 16.84), "stage", share)
+    rate_strips(cell, "MC source", mc1, (7.04, 11.59), (7.24, 11.34), "stage", share)
+    share = 2 / (2 * len(pattern))
+    rate_strips(cell, "MA and MB drain", ab1, (2.75, 4.1), (3.0, 4.1), "stage", share)
+    rate_strips(cell, "MA and MB source", ab1, (1.6, 2.95), (1.6, 2.7), "stage", share)
 
     # substrate taps; a met1 rail at the right end joins the middle one to the outer ones
     right = x0 + ab1["length"]
@@ -162,11 +166,14 @@ def bpa_out():
         middle_bars.append([vias("via", count), vias("mcon", pad["mcon"]), vias("licon", pad["licon"])])
     box(cell, "met2", x0 - 4.5, 17.12, x0 + 104.5, 20.62)
 
+    rated(cell, "RFOUT sheet", "stage", 1.0, metals=[("met2", 2 * 5.2), ("met3", 14.46), ("met4", 14.46)])
+
     # VSSPA buses in met3 below and above, each with its port label
     for y1, y2 in ((-12.5, -1.5), (39.5, 50.0)):
         box(cell, "met3", x0 - 2.0, y1, x0 + 100.0, y2)
         cuts(cell, "via2", fill + 0.2, max(y1, -11.5) + 0.2, end - 0.2, min(y2, 49.5) - 0.2, pitch=0.8)
         label(cell, "met3", "vss", x0 + 40.0, y1 + 2.0, x0 + 50.0, y2 - 2.0)
+    rated(cell, "VSSPA bus", "stage", 0.5, metals=[("met3", 11.0), ("met2", 14.2)])
 
     # cascode gate decap, five caps beside each bus, their bottom plates part of the bus and
     # their top plates in met4 fingers over the bus down to met4 over the vcasf straps

@@ -131,10 +131,59 @@ def fingers(devices, keys):
     return {"count": len(sides), "width": first["w"], "length": first["l"], "neck": first["gap"], "ends": ends}
 
 
+# RF strips and cuts as drawn, for layout/current_density.py
+
+RATED = {}
+
+
+def rated(cell, name, current, share, metals=(), cuts=()):
+    """share of the named operating-point current crosses metals, (layer, width) in parallel,
+    or is split over cuts, (layer, count)."""
+    RATED.setdefault(cell.name, {})[name] = {"current": current, "share": share,
+                                             "metals": [list(m) for m in metals],
+                                             "cuts": [list(c) for c in cuts]}
+
+
+def crowding(finger, contacts, strap, steps=400):
+    """Largest share of a strip's current along its met1, and along its li, over one finger.
+
+    The diffusion delivers the current evenly over finger (y1, y2); li carries what lies
+    outside the mcon span contacts to its nearest end, met1 takes it over contacts and hands
+    it evenly to the strap's vias over strap.
+    """
+    y1, y2 = finger
+    m1, m2 = contacts
+    s1, s2 = max(strap[0], m1), min(strap[1], m2)
+    if not (y1 <= m1 < m2 <= y2) or s2 <= s1:
+        raise ValueError(f"contacts {contacts} or strap {strap} outside finger {finger}")
+    width = y2 - y1
+    worst = 0.0
+    for k in range(steps + 1):
+        y = m1 + (m2 - m1) * k / steps
+        taken = (m1 - y1) / width + (y - m1) / width
+        handed = min(max(y - s1, 0.0), s2 - s1) / (s2 - s1)
+        worst = max(worst, abs(taken - handed))
+    return worst, max(m1 - y1, y2 - m2) / width
+
+
+def rate_strips(cell, name, device, span, strap, current, share):
+    """Record a row's source or drain strips: met1 over span, li below, and their strap."""
+    low, high = span
+    y, w = device["y"], device["w"]
+    mcons = len(cut_positions(low + 0.08, high - 0.08, *CUTS["mcon"][:2]))
+    via1 = len(cut_positions(strap[0] + 0.085, strap[1] - 0.085, *CUTS["via"][:2]))
+    metal, local = crowding((y, y + w), (low + 0.08, high - 0.08), strap)
+    rated(cell, f"{name} strip, met1", current, share * metal, metals=[("met1", device["strip"])])
+    rated(cell, f"{name} strip, mcon", current, share, cuts=[("mcon", mcons)])
+    rated(cell, f"{name} strip, via", current, share, cuts=[("via", via1)])
+    if local > 0:
+        rated(cell, f"{name} strip, li", current, share * local, metals=[("li", 0.17)])
+
+
 # transistors
 
 def mos(cell, x, y, w, l, sides, thick=False, pmos=False, sd=0.36, gap=0.35, bar=0.37, marks=True, shared="",
-        spans=None):
+        spans=None, strip=0.26):
     """A row of vertical fingers, with diffusion from (x, y) and width w.
 
     sides gives each finger's gate connection: "b" to the bar below, "t" to the bar
@@ -156,7 +205,7 @@ def mos(cell, x, y, w, l, sides, thick=False, pmos=False, sd=0.36, gap=0.35, bar
         box(cell, "li", centre - 0.085, y + 0.02, centre + 0.085, y + w - 0.02)
         low, high = spans(i) if spans else (y, y + w)
         cuts(cell, "mcon", centre - 0.085, low + 0.08, centre + 0.085, high - 0.08)
-        box(cell, "met1", centre - 0.13, low, centre + 0.13, high)
+        box(cell, "met1", centre - strip / 2, low, centre + strip / 2, high)
     low_bar, high_bar = y - gap - bar, y + w + gap
     gates = {"b": [], "t": []}
     for i, side in enumerate(sides):
@@ -196,7 +245,7 @@ def mos(cell, x, y, w, l, sides, thick=False, pmos=False, sd=0.36, gap=0.35, bar
         margin = 0.33 if thick else 0.18
         box(cell, "nwell", x - margin - 0.3, low_bar - 0.4, x + length + margin + 0.3, high_bar + bar + 0.4)
     return {"strips": strips, "bars": bars, "pads": pads, "length": length, "x": x, "y": y, "w": w,
-            "sides": sides, "l": l, "gap": gap}
+            "sides": sides, "l": l, "gap": gap, "strip": strip}
 
 
 def gate_pad(cell, x1, y1, x2, y2):
@@ -346,10 +395,11 @@ def write(cell, name):
     options.add_cell(cell.cell_index())
     layout.write(os.path.join(folder, f"{name}.gds"), options)
     print(f"wrote build/gds/{name}.gds")
-    if name in FEEDS:
-        with open(os.path.join(folder, f"{name}.feeds.json"), "w") as handle:
-            json.dump(FEEDS[name], handle, indent=1)
-        print(f"wrote build/gds/{name}.feeds.json")
+    for table, suffix in ((FEEDS, "feeds"), (RATED, "rated")):
+        if name in table:
+            with open(os.path.join(folder, f"{name}.{suffix}.json"), "w") as handle:
+                json.dump(table[name], handle, indent=1)
+            print(f"wrote build/gds/{name}.{suffix}.json")
 
 
 def cap_column(cell, x, y, count, size, gap=1.6):

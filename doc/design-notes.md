@@ -296,13 +296,35 @@ ss_cold with the 360 ohm shunt and the 4.0 nH coil against 1.068 now at the corn
   schematic, the class-A and class-B replicas in bpa_bias and the bias benches' loads follow.
   Extracted: RFOUT to X 0.17 pF, X to VSSPA 0.16 pF, gB to X 0.05 pF. stab on the extracted
   driver and output stage held the 1.017 floor at all four corners before the retune.
-- **Current density.** The kit states no current-density rule. The straps are sized to the
-  estimates published for its aluminium layers, 0.65 mA/um for met1 and met2 and 1.5 mA/um for
-  met3 and met4, at about 50 mA of stage current: the RFOUT sheet is 14.5 um of met2, met3 and
-  met4 (52 mA at its end), each VSSPA bus 10 um of met3 and met4 for one pair (30 mA), and each
-  X sheet carries 0.26 mA per um of its length. Not judged: in a split strip the far part of the
-  finger reaches its met1 through li, up to 0.11 mA in a 0.17 um li strip of MC, and the kit
-  gives no figure for li at all.
+- **Current density was judged against figures that were not the kit's.** These notes said the
+  kit states no current-density rule and sized the straps to published estimates. The kit's
+  technology LEF for its standard cells (sky130_fd_sc_hd, at Tj = 90 C) gives average figures of
+  2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, 0.36 mA a mcon, 0.29 mA a via and
+  0.48 mA a via2 or via3, and RMS figures of 6.1 and 14.9 mA/um. The layout files of bpa_drv and
+  bpa_out now record each RF strip and cut with the share of the full-mode current that crosses
+  it, and layout/current_density.py, which `make layout` runs, reads the LEF and prints the ratio
+  of each (at 60.4 mA of stage current and 4.04 mA of driver current, the largest over the four
+  corners in the CI run at 75a2afe; RMS taken as pi/2 times the average). A strip's current is
+  counted where its met1 runs past the strap that collects it. One cut array was above half of
+  its figure: the class-A/B straps held two vias a strip (0.157 mA a via, 54%) and now reach the
+  diffusion's edge with three (36%). M1's strips, of which the half beside each strap carries
+  half of two fingers' current, were close to it (48%) and went from 0.26 to 0.37 um (34%).
+  drvo's pin went from 2 to 4.2 um (34%); its 2 um riser carries only the upper row's half
+  (36%). The worst strip is now 42% of its figure in bpa_out (MC's source strips) and 39% in
+  bpa_drv (M1's vias). Not rated: the LEF gives no figure for li, and in a split strip of MC the
+  far part of the finger reaches its met1 through li, up to 0.30 mA in a 0.17 um li strip.
+- **Magic counts each MIM's plates twice.** The extraction reports the overlap of a MIM's met4
+  top plate over its met3 bottom plate, inside the capm area, as wiring capacitance between the
+  two nets, at the metal4-to-metal3 figure of the kit's Magic technology file (84.03 aF/um2),
+  although the capacitor's model already holds the plates' capacitance. Checked against the
+  drawn plates: of the 204.5 fF that Magic puts between drvo and ga, 189.3 fF is CcA's three
+  plates, and the rest is the met4 bridges between them over the bottom plate; likewise 126 fF
+  of CcB's 138 fF, 525 fF on MC's 12.5 pF decap and 302 fF on the driver's input capacitor. The
+  interstage coupling is therefore 4.2% larger in every run than drawn. With it taken off the
+  merged netlists, signoff takes bpa_drv's netlist (518 fF of wiring against Magic's 2201 fF) for
+  no extraction of the cell and runs nothing, so the effect was not simulated. The netlists keep
+  it, layout/merge_fingers.py prints each pair's share, and the item stays open in
+  signoff/pending.
 - **The transient benches ran several times slower on the extraction.** Magic writes every
   finger as a device (613 in bpa_out, 408 in bpa_bias), and the top bench passed its 15 minute
   limit at tt. layout/merge_fingers.py writes each transistor's fingers as one device with nf
