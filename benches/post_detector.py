@@ -1,14 +1,17 @@
 # Detector reading by the fixed law against output power
 import csv
+import sys
 
 from bench_data import F0, RLOAD, RSOURCE, figure, is_settled, load, run_file, to_come
 from measure import detector, rf, settling
 from measure.series import MeasurementError
 
-# Available drive (dBm) and end (ns) of each level, as the deck's staircases give them. Each level
-# starts 0.5 ns after the one before ends.
-FULL_LEVELS = [(-22, 45), (-14, 90), (-6, 135), (6, 180)]
-BACKOFF_LEVELS = [(-12, 45), (-4, 90), (6, 135)]
+# Available drive (dBm) and end (ns) of each level, as the deck's staircases give them for a level
+# of the length given on the command line (45 ns by default). Each level starts 0.5 ns after the
+# one before ends.
+LEVEL_NS = float(sys.argv[1]) if len(sys.argv) > 1 else 45.0
+FULL_LEVELS = [(drive, k * LEVEL_NS) for k, drive in enumerate((-22, -14, -6, 6), start=1)]
+BACKOFF_LEVELS = [(drive, k * LEVEL_NS) for k, drive in enumerate((-12, -4, 6), start=1)]
 RAMP_NS = 0.5
 DRIVE_TOLERANCE_DB = 0.1
 COLUMNS = ["v(load)", "v(src)", "v(xdut.vhold)", "v(xdut.vholdr)", "i(v.xb.vspa)"]
