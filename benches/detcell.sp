@@ -26,7 +26,7 @@ BRF src dc v = v(amp)*sin(2*pi*f0*time) - v(h2)*cos(4*pi*f0*time)
 RSRC src rfout 20
 
 * device under test, loaded by the comparator and the tester
-XDET rfout vbn vdet vdetr vhold vholdr vdd18d 0 bpa_det
+XDET rfout vbn vdet vdetr vhold vholdr vdd18d 0 0 bpa_det
 XCMP vhold vholdr vbn vbp clo chi vdd18 0 bpa_cmp
 CPIN vdet 0 50p
 CPINR vdetr 0 50p
@@ -35,7 +35,7 @@ CCHI chi 0 5f
 
 * second copy for the drain load at 1.9 GHz
 VAC rfac 0 dc {vdd-0.2} ac 1
-XDAC rfac vbn dac1 dac2 dac3 dac4 vdd18 0 bpa_det
+XDAC rfac vbn dac1 dac2 dac3 dac4 vdd18 0 0 bpa_det
 
 .tran 20p 3500n 0 20p
 

@@ -6,7 +6,7 @@
 XDRV rfin drvl vgd vcasd ibdrv vddpa vss bpa_drv
 XOUT drvl rfout vga vgb vcas vsspa bpa_out
 XBIAS iref en mode b3 b2 b1 b0 vga vgb vgd vcas vcasd ibdrv vbn vbp vddpa vdd18 vss bpa_bias
-XDET rfout vbn vdet vdetr vhold vholdr vdd18 vss bpa_det
+XDET rfout vbn vdet vdetr vhold vholdr vdd18 vss vsspa bpa_det
 XCMP vhold vholdr vbn vbp clo chi vdd18 vss bpa_cmp
 
 * substrate link between the grounds
