@@ -14,10 +14,11 @@ from draw import (  # noqa: E402
 # sides of it and the replica (R) at both ends, every group symmetric about the centre
 UNIT = 4.63
 UNIT_GAP = 1.6
+# C1's g plate keeps the 1.34 um that capm needs from another net's met3
 NET_GAP = 3.0
 GROUPS = "RRRRRBBBAAAABBBRRRRR"
 ARRAY_X, ARRAY_Y = 8.0, 77.5
-ROW_PITCH = UNIT + UNIT_GAP
+UNIT_PITCH = UNIT + UNIT_GAP
 G_MARGIN = 1.3
 WIDE_M4_SPACE = 0.45
 GR_BUS = (3.0, 2.0)
@@ -30,6 +31,8 @@ GUARD_GAP = 0.6
 SHIELD_SETBACK = 1.4
 
 # follower and sink rows
+# Main (A) and replica (B) fingers in pairs round their own source strips, with a single
+# A finger at each end, so that both devices centre on the row.
 FINGERS = "ABBAABBAABBAABBAABBA"
 FOLLOWER_Y = 58.0
 FOLLOWER_W = 10.0
@@ -57,7 +60,7 @@ LINE_WIDTH = 1.0
 
 
 def column_x(column):
-    return ARRAY_X + column * ROW_PITCH + (NET_GAP - UNIT_GAP) * ((column >= 8) + (column >= 12))
+    return ARRAY_X + column * UNIT_PITCH + (NET_GAP - UNIT_GAP) * ((column >= 8) + (column >= 12))
 
 
 def fold(cell, x, y, w, length, count, step):
@@ -81,7 +84,7 @@ def fold(cell, x, y, w, length, count, step):
 def bpa_det():
     cell = layout.create_cell("bpa_det")
     centre = column_x(0) + (column_x(19) + UNIT - column_x(0)) / 2
-    rows = (ARRAY_Y, ARRAY_Y + ROW_PITCH)
+    rows = (ARRAY_Y, ARRAY_Y + UNIT_PITCH)
     top = rows[1] + UNIT
 
     # divider units and their top plates joined within each group
@@ -182,7 +185,6 @@ def bpa_det():
     label(cell, "met2", "vdd18", rb_top[0], low + 6.6, rb_top[2], high - 0.2)
 
     # sinks, one diffusion with the shared VSS source in the middle, and MB west of them
-    pitch = SINK_L + SD
     pair_x = centre - (4 * SINK_L + 5 * SD) / 2
     pair = nfet_01v8(cell, pair_x, SINK_Y, SINK_W, ["d", "t", "t", "d"], l=SINK_L)
     bias_x = rb_bottom[0] + 1.5
@@ -243,10 +245,9 @@ def bpa_det():
 
     # hold nodes: a met3 line on each side from the follower's strap down to the hold cap
     hold_top = HOLD_Y + BIG_CAP
-    for net, x, strap_y, sink_strip, head, cap_x in (
-            ("vhold", follower_x + 0.25, (low + 0.2, low + 3.1), pair["strips"][1], rp_top, hold["vhold"]),
-            ("vholdr", follower_x + length - 0.25 - LINE_WIDTH, (low + 3.4, low + 6.3), pair["strips"][3],
-             rpr_top, hold["vholdr"])):
+    for net, x, strap_y, sink_strip, head in (
+            ("vhold", follower_x + 0.25, (low + 0.2, low + 3.1), pair["strips"][1], rp_top),
+            ("vholdr", follower_x + length - 0.25 - LINE_WIDTH, (low + 3.4, low + 6.3), pair["strips"][3], rpr_top)):
         box(cell, "met3", x, hold_top + 1.5, x + LINE_WIDTH, strap_y[1])
         cuts(cell, "via2", x + 0.085, strap_y[0] + 0.085, x + LINE_WIDTH - 0.085, strap_y[1] - 0.085)
         box(cell, "met2", min(x, sink_strip), TIE_BAND[0], max(x + LINE_WIDTH, sink_strip), TIE_BAND[1])
