@@ -50,7 +50,7 @@ law: extracted
 	python3 -m measure.fit_detector_law measure/detector_law_points.csv
 
 # GDS of the drawn blocks, one layout file a block over layout/draw.py
-DRAWN := bpa_drv bpa_out bpa_bias
+DRAWN := bpa_drv bpa_out bpa_bias bpa_cmp
 layout:
 	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 

@@ -14,10 +14,20 @@ XNB2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2
 * 70 um2 input followers, 2.5 uA each
 XFLM vdd18 vhold lo_a vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.7
 XFLR vdd18 vholdr lo_r vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.7
-* threshold, 2.5 uA times this resistor (18.9 kohm)
+* threshold, 2.5 uA times this resistor (19.4 kohm in 8 segments of 9.33 um)
 * The main follower's source rides the threshold above the replica's, and its
 * body effect scales the trip point to about 1.23 times the resistor drop.
-XRTLO lo_a lo_b vss sky130_fd_pr__res_high_po w=1.41 l=82.75
+* Both thresholds are built from one segment, 8 here and 48 in the high one, so
+* their ratio is set by the counts. Each end adds its contact, so the chain is
+* within 0.4% of one 82.75 um body.
+XRTLO1 lo_a lo_s1 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTLO2 lo_s1 lo_s2 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTLO3 lo_s2 lo_s3 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTLO4 lo_s3 lo_s4 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTLO5 lo_s4 lo_s5 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTLO6 lo_s5 lo_s6 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTLO7 lo_s6 lo_s7 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTLO8 lo_s7 lo_b vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 * 1 pF across the threshold resistor passes steps straight to the pair gate
 XCTLO lo_a lo_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSLM lo_b nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5
@@ -46,10 +56,58 @@ XILN clo lo_o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * high comparator level shift
 XFHM vdd18 vhold hi_a vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.7
 XFHR vdd18 vholdr hi_r vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.7
-* threshold, 2.5 uA times this resistor (114 kohm, 1.27 times its drop)
+* threshold, 2.5 uA times this resistor (116 kohm in 48 segments, 1.27 times its drop)
 * It sits midway in dB between the highest back-off reading and the lowest full-mode
 * reading at 6 dBm of drive over the corners and IREF within 10%, about 2.1 dB from each.
-XRTHI hi_a hi_b vss sky130_fd_pr__res_high_po w=1.41 l=506.6
+* The chain is within 0.4% of one 506.6 um body.
+XRTHI1 hi_a hi_s1 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI2 hi_s1 hi_s2 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI3 hi_s2 hi_s3 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI4 hi_s3 hi_s4 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI5 hi_s4 hi_s5 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI6 hi_s5 hi_s6 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI7 hi_s6 hi_s7 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI8 hi_s7 hi_s8 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI9 hi_s8 hi_s9 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI10 hi_s9 hi_s10 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI11 hi_s10 hi_s11 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI12 hi_s11 hi_s12 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI13 hi_s12 hi_s13 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI14 hi_s13 hi_s14 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI15 hi_s14 hi_s15 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI16 hi_s15 hi_s16 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI17 hi_s16 hi_s17 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI18 hi_s17 hi_s18 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI19 hi_s18 hi_s19 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI20 hi_s19 hi_s20 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI21 hi_s20 hi_s21 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI22 hi_s21 hi_s22 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI23 hi_s22 hi_s23 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI24 hi_s23 hi_s24 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI25 hi_s24 hi_s25 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI26 hi_s25 hi_s26 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI27 hi_s26 hi_s27 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI28 hi_s27 hi_s28 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI29 hi_s28 hi_s29 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI30 hi_s29 hi_s30 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI31 hi_s30 hi_s31 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI32 hi_s31 hi_s32 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI33 hi_s32 hi_s33 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI34 hi_s33 hi_s34 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI35 hi_s34 hi_s35 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI36 hi_s35 hi_s36 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI37 hi_s36 hi_s37 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI38 hi_s37 hi_s38 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI39 hi_s38 hi_s39 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI40 hi_s39 hi_s40 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI41 hi_s40 hi_s41 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI42 hi_s41 hi_s42 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI43 hi_s42 hi_s43 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI44 hi_s43 hi_s44 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI45 hi_s44 hi_s45 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI46 hi_s45 hi_s46 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI47 hi_s46 hi_s47 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
+XRTHI48 hi_s47 hi_b vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 XCTHI hi_a hi_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSHM hi_b nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5
 XSHR hi_r nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5

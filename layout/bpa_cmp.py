@@ -1,0 +1,421 @@
+# bpa_cmp layout
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (  # noqa: E402
+    RING_WIDTH, box, cap_mim_m3_1, cuts, label, layout, mos, res_high_po, strap, tap, tap_ring,
+    write,
+)
+
+# centre line of the block; the lo side sits left of it and the hi side right of it
+CENTRE = 69.4
+
+# wiring: straps and lanes in met2, risers in met3
+STRAP, LANE, RISER, PAD = 0.5, 0.5, 0.5, 0.4
+
+# threshold resistors: 8 low and 48 high segments of one size, a dummy at each end
+RES_W, RES_PITCH, RES_L = 1.41, 2.41, 9.33
+LOW = (3, 10, 17, 24, 31, 38, 45, 52)
+ACTIVE = 56
+
+# finger patterns: A is the main device, B the replica, d a dummy shorted to its neighbour
+FOLLOWERS = "A" + "BBAA" * 6 + "BB" + "A"
+PAIR = "A" + "BBAA" * 3 + "B"
+
+# sink units of two fingers round a drain, mirrored about the middle
+SINKS = ["lo_b", "lo_r", "nb", "hi_b", "hi_r", "nb"]
+SINKS += SINKS[::-1]
+
+# vbp mirror, one finger an island, every source on the left
+MIRROR = ["lo_t", "hi_t", "lo_t", "hi_t", "hi_t", "lo_o", "nb", "hi_o", "lo_t", "lo_t", "hi_t", "lo_t", "hi_t"]
+ISLAND_GAP = 0.5
+
+# rows from the bottom (diffusion's lower edge)
+Y_SINK, Y_FOLLOWER, Y_PAIR, Y_SMALL, Y_MIRROR = 18.5, 27.5, 42.0, 59.5, 69.5
+
+
+# wiring helpers
+
+def via1(cell, x, y):
+    box(cell, "met1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    box(cell, "met2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(cell, x, y):
+    box(cell, "met2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    box(cell, "met3", x - RISER / 2, y - RISER / 2, x + RISER / 2, y + RISER / 2)
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def via3(cell, x, y, size=1.6):
+    box(cell, "met3", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    box(cell, "met4", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    cuts(cell, "via3", x - size / 2 + 0.09, y - size / 2 + 0.09, x + size / 2 - 0.09, y + size / 2 - 0.09)
+
+
+def riser(cell, x, y1, y2):
+    box(cell, "met3", x - RISER / 2, min(y1, y2) - RISER / 2, x + RISER / 2, max(y1, y2) + RISER / 2)
+
+
+def lane(cell, x1, x2, y):
+    box(cell, "met2", min(x1, x2) - PAD / 2, y - LANE / 2, max(x1, x2) + PAD / 2, y + LANE / 2)
+
+
+def m1(cell, x, y1, y2, width=0.26):
+    box(cell, "met1", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def middle(bar):
+    return (bar[1] + bar[3]) / 2
+
+
+def strip_nets(pattern, shared, nets):
+    """Strip nets of a row of end dummies round pattern: odd strips take their finger's net."""
+    strips = [None] * (len(pattern) + 3)
+    for index in range(1, len(pattern) + 2):
+        if index % 2 == 0:
+            strips[index] = shared
+        else:
+            finger = pattern[index - 1] if index - 1 < len(pattern) else pattern[-1]
+            strips[index] = nets[finger]
+    strips[0], strips[-1] = strips[1], strips[-2]
+    return strips
+
+
+def straps(cell, device, nets, levels):
+    """One met2 strap inside the row for each net in levels, via1 to its strips."""
+    for net, y in levels.items():
+        strap(cell, device, y - STRAP / 2, y + STRAP / 2, [i for i, n in enumerate(nets) if n == net])
+
+
+def island(cell, x, y, w, l, left, right, pmos=False, dummy=False):
+    """One finger with its own diffusion and gate bar above; source strip on the left."""
+    device = mos(cell, x, y, w, l, ["t"], pmos=pmos, marks=False)
+    strips, bar = device["strips"], device["bars"]["t"]
+    if dummy:
+        for centre in strips:
+            m1(cell, centre, y + w - 0.1, middle(bar) + 0.145)
+        box(cell, "met1", strips[0] - 0.13, middle(bar) - 0.145, strips[1] + 0.13, middle(bar) + 0.145)
+    device["nets"] = (left, right)
+    return device
+
+
+def tap_strip(cell, x1, y1, x2, y2, ntap=False):
+    """Tap with licon and li only, so that met1 can cross it; its li runs onto the taps it abuts."""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm" if ntap else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "li", x1 - 0.1, y1 + 0.04, x2 + 0.1, y2 - 0.04)
+
+
+def drop(cell, device, levels, source_only):
+    """Strips of an island down to their straps."""
+    for centre, net in zip(device["strips"], device["nets"]):
+        if source_only and net != device["nets"][0]:
+            continue
+        y = levels[net]
+        m1(cell, centre, y - PAD / 2, device["y"] + 0.1)
+        box(cell, "via", centre - 0.075, y - 0.075, centre + 0.075, y + 0.075)
+
+
+# rows
+
+def resistors(cell):
+    """56 equal segments and two dummies; both chains end at the top near the middle."""
+    heads = [res_high_po(cell, i * RES_PITCH, 0.0, RES_W, RES_L) for i in range(ACTIVE + 2)]
+    box(cell, "rpm", -0.2, -2.36, (ACTIVE + 1) * RES_PITCH + RES_W + 0.2, RES_L + 2.36)
+    box(cell, "psdm", -0.11, -2.27, (ACTIVE + 1) * RES_PITCH + RES_W + 0.11, RES_L + 2.27)
+    box(cell, "npc", -0.095, -2.255, (ACTIVE + 1) * RES_PITCH + RES_W + 0.095, RES_L + 2.255)
+
+    def centre(position):
+        return (position + 1) * RES_PITCH + RES_W / 2
+
+    def head(position, side):
+        return heads[position + 1][0 if side == "bottom" else 1]
+
+    # chain orders: each runs out from the middle, crosses once and comes back
+    high = [p for p in range(27, -1, -1) if p not in LOW] + [p for p in range(55, 27, -1) if p not in LOW]
+    low = [24, 17, 10, 3, 52, 45, 38, 31]
+    bottom_track, tracks = -2.95, {"short": 10.41, "low": 12.55, "high": 13.45}
+
+    for order in (high, low):
+        for k in range(len(order) - 1):
+            first, second = order[k], order[k + 1]
+            side = "bottom" if k % 2 == 0 else "top"
+            a, b = head(first, side), head(second, side)
+            y = (a[1] + a[3]) / 2
+            if abs(first - second) == 1:
+                box(cell, "met1", min(a[0], b[0]), a[1] + 0.5, max(a[2], b[2]), a[3] - 0.5)
+            elif order is high and abs(first - second) == 2:
+                lane(cell, centre(first), centre(second), y - 0.3)
+                for p in (first, second):
+                    via1(cell, centre(p), y - 0.3)
+            elif order is low and side == "bottom":
+                lane(cell, centre(first), centre(second), bottom_track)
+                for p in (first, second):
+                    m1(cell, centre(p), bottom_track, a[1], 0.5)
+                    via1(cell, centre(p), bottom_track)
+            else:
+                name = "high" if order is high else ("low" if abs(first - second) > 7 else "short")
+                track = tracks[name]
+                lane(cell, centre(first), centre(second), track)
+                for p in (first, second):
+                    if name != "short":
+                        m1(cell, centre(p), a[3], track, 0.5)
+                    via1(cell, centre(p), track)
+
+    # dummies shorted over their bodies, down to the ring later
+    for i in (0, ACTIVE + 1):
+        box(cell, "met1", i * RES_PITCH, -2.16, i * RES_PITCH + RES_W, RES_L + 2.16)
+
+    # terminals: via stacks on the top heads
+    ends = {"lo_a": 24, "hi_a": 27, "hi_b": 28, "lo_b": 31}
+    for net, p in ends.items():
+        y = (head(p, "top")[1] + head(p, "top")[3]) / 2
+        via1(cell, centre(p), y)
+        via2(cell, centre(p), y)
+    return {net: (centre(p), (head(p, "top")[1] + head(p, "top")[3]) / 2) for net, p in ends.items()}
+
+
+def bpa_cmp():
+    cell = layout.create_cell("bpa_cmp")
+
+    # threshold resistors, terminals jogged to the risers above the rows
+    ends = resistors(cell)
+    jogs = {"hi_a": (14.3, 80.0), "hi_b": (15.2, 96.0), "lo_b": (16.1, 55.0)}
+    x_of = {"lo_a": ends["lo_a"][0]}
+    for net, (y, x) in jogs.items():
+        start, head_y = ends[net]
+        riser(cell, start, head_y, y)
+        via2(cell, start, y)
+        lane(cell, start, x, y)
+        via2(cell, x, y)
+        x_of[net] = x
+    start_y = {net: jogs[net][0] if net in jogs else ends[net][1] for net in ends}
+
+    # sink mirror from nb, 24 fingers of 6 um with a dummy at each end
+    x_sink = CENTRE - 43.86
+    sink = mos(cell, x_sink, Y_SINK, 6.0, 3.0, ["d"] + ["t"] * 24 + ["d"], marks=False)
+    nets = ["vss"] * 27
+    for unit, net in enumerate(SINKS):
+        nets[2 + 2 * unit] = net
+    levels = {"vss": Y_SINK + 0.45, "lo_b": Y_SINK + 1.35, "lo_r": Y_SINK + 2.25, "hi_b": Y_SINK + 3.15,
+              "hi_r": Y_SINK + 4.05}
+    straps(cell, sink, nets, levels)
+    bar = sink["bars"]["t"]
+    for index, net in enumerate(nets):
+        if net == "nb":
+            m1(cell, sink["strips"][index], Y_SINK + 5.9, middle(bar))
+    sink_levels = levels
+
+    # level shift followers, lo group left of the centre and hi group right of it
+    followers = {}
+    for side, x in (("lo", 36.0), ("hi", 76.0)):
+        sides = ["d"] + ["b" if f == "A" else "t" for f in FOLLOWERS] + ["d"]
+        device = mos(cell, x, Y_FOLLOWER, 10.0, 0.5, sides, marks=False)
+        nets = strip_nets(FOLLOWERS, "vdd18", {"A": f"{side}_a", "B": f"{side}_r"})
+        levels = {f"{side}_a": Y_FOLLOWER + 1.0, f"{side}_r": Y_FOLLOWER + 3.0, "vdd18": Y_FOLLOWER + 6.0}
+        straps(cell, device, nets, levels)
+        followers[side] = device
+    lo, hi = followers["lo"], followers["hi"]
+
+    # join the two groups: drains in met2, vholdr in met1, vhold over the dummies in met2
+    box(cell, "met2", lo["strips"][-1], Y_FOLLOWER + 6.0 - STRAP / 2, hi["strips"][0], Y_FOLLOWER + 6.0 + STRAP / 2)
+    top_lo, top_hi = lo["bars"]["t"], hi["bars"]["t"]
+    box(cell, "met1", top_lo[2], middle(top_lo) - 0.145, top_hi[0], middle(top_lo) + 0.145)
+    label(cell, "met1", "vholdr", 66.0, middle(top_lo) - 0.145, 67.0, middle(top_lo) + 0.145)
+    low_lo, low_hi = lo["bars"]["b"], hi["bars"]["b"]
+    for x in (low_lo[2] - 0.5, low_hi[0] + 0.5):
+        via1(cell, x, middle(low_lo))
+    lane(cell, low_lo[2] - 0.5, low_hi[0] + 0.5, middle(low_lo))
+    label(cell, "met2", "vhold", 66.0, middle(low_lo) - 0.25, 67.0, middle(low_lo) + 0.25)
+
+    # input pairs, each in its own well on its tail
+    pairs = {}
+    for side, x in (("lo", 38.0), ("hi", 78.0)):
+        sides = ["d"] + ["b" if f == "A" else "t" for f in PAIR] + ["d"]
+        device = mos(cell, x, Y_PAIR, 10.0, 1.0, sides, pmos=True, marks=False)
+        nets = strip_nets(PAIR, f"{side}_t", {"A": f"{side}_dm", "B": f"{side}_dr"})
+        levels = {f"{side}_dm": Y_PAIR + 1.0, f"{side}_dr": Y_PAIR + 3.0, f"{side}_t": Y_PAIR + 6.0}
+        straps(cell, device, nets, levels)
+        left, right = x - 1.2, x + device["length"] + 0.6
+        for tap_x in (left, right):
+            tap(cell, tap_x, Y_PAIR, tap_x + 0.6, Y_PAIR + 10.0, ntap=True)
+            via1(cell, tap_x + 0.3, Y_PAIR + 6.0)
+        box(cell, "met2", left + 0.1, Y_PAIR + 6.0 - STRAP / 2, right + 0.5, Y_PAIR + 6.0 + STRAP / 2)
+        box(cell, "nwell", left - 0.5, Y_PAIR - 1.2, right + 1.1, Y_PAIR + 11.2)
+        pairs[side] = device
+
+    # small devices: load mirrors, gain stages and output inverters' n side
+    small = {}
+    layout_small = {
+        "lo": [("iln", 30.0, 0.5, 0.15, "vss", "clo"), ("nl2", 32.0, 1.0, 1.0, "vss", "lo_o"),
+               ("dl1", 35.0, 2.0, 2.0, "vss", "vss"), ("nlm", 38.22, 2.0, 2.0, "vss", "lo_dm"),
+               ("nlr", 41.44, 2.0, 2.0, "vss", "lo_dr"), ("dl2", 44.66, 2.0, 2.0, "vss", "vss")],
+        "hi": [("dh1", 91.42, 2.0, 2.0, "vss", "vss"), ("nhm", 94.64, 2.0, 2.0, "vss", "hi_dm"),
+               ("nhr", 97.86, 2.0, 2.0, "vss", "hi_dr"), ("dh2", 101.08, 2.0, 2.0, "vss", "vss"),
+               ("nh2", 104.3, 1.0, 1.0, "vss", "hi_o"), ("ihn", 107.3, 0.5, 0.15, "vss", "chi")],
+    }
+    small_levels = {"lo": {"lo_dm": 54.25, "lo_dr": 55.15, "lo_o": 56.05, "vss": 57.85},
+                    "hi": {"hi_dm": 54.25, "hi_dr": 55.15, "hi_o": 56.05, "vss": 57.85}}
+    for side, entries in layout_small.items():
+        for name, x, w, l, left, right in entries:
+            device = island(cell, x, Y_SMALL, w, l, left, right, dummy=name.startswith("d"))
+            drop(cell, device, small_levels[side], name in ("iln", "ihn"))
+            small[name] = device
+    for x1, x2 in ((30.0, 47.38), (91.42, 108.17)):
+        box(cell, "nsdm", x1 - 0.125, Y_SMALL - 0.125, x2 + 0.125, Y_SMALL + 2.125)
+    straps_small = {"lo": {"lo_dm": (38.0, 50.5), "lo_dr": (32.5, 52.5), "lo_o": (29.0, 58.5)},
+                    "hi": {"hi_dm": (87.5, 97.5), "hi_dr": (85.5, 105.5), "hi_o": (83.5, 109.5)}}
+    for side, spans in straps_small.items():
+        for net, (x1, x2) in spans.items():
+            y = small_levels[side][net]
+            box(cell, "met2", x1, y - STRAP / 2, x2, y + STRAP / 2)
+
+    # load mirror diodes and their second gate
+    for diode, copy in (("nlm", "nlr"), ("nhm", "nhr")):
+        first, second = small[diode], small[copy]
+        bar = first["bars"]["t"]
+        drain = first["strips"][1]
+        m1(cell, drain, Y_SMALL + 1.9, middle(bar) + 0.145)
+        box(cell, "met1", bar[0], middle(bar) - 0.145, second["bars"]["t"][2], middle(bar) + 0.145)
+
+    # gain stage gates down to the other drain of the load mirror
+    for name, net in (("nl2", "lo_dr"), ("nh2", "hi_dr")):
+        bar = small[name]["bars"]["t"]
+        x = (bar[0] + bar[2]) / 2
+        side = net[:2]
+        via1(cell, x, middle(bar))
+        via2(cell, x, middle(bar))
+        riser(cell, x, middle(bar), small_levels[side][net])
+        via2(cell, x, small_levels[side][net])
+
+    # vbp mirror islands and the output inverters' p side, in one vdd18 well
+    mirror_levels = {"vdd18": 63.25, "lo_t": 64.15, "hi_t": 65.05, "lo_o": 65.95, "hi_o": 66.85, "nb": 67.75}
+    pitch = 2.0 + 0.72 + ISLAND_GAP
+    x_mirror = CENTRE - (15 * pitch - ISLAND_GAP) / 2
+    islands = []
+    for k, net in enumerate(["vdd18"] + MIRROR + ["vdd18"]):
+        device = island(cell, x_mirror + k * pitch, Y_MIRROR, 2.0, 2.0, "vdd18", net, pmos=True,
+                        dummy=k in (0, 14))
+        drop(cell, device, mirror_levels, False)
+        islands.append(device)
+    box(cell, "psdm", x_mirror - 0.125, Y_MIRROR - 0.125, x_mirror + 15 * pitch - ISLAND_GAP + 0.125,
+        Y_MIRROR + 2.125)
+    first, last = islands[1]["bars"]["t"], islands[13]["bars"]["t"]
+    box(cell, "met1", first[0], middle(first) - 0.145, last[2], middle(first) + 0.145)
+    label(cell, "met1", "vbp", CENTRE - 0.5, middle(first) - 0.145, CENTRE + 0.5, middle(first) + 0.145)
+    x1, x2 = x_mirror - 0.2, x_mirror + 15 * pitch - ISLAND_GAP + 0.2
+    for net, y in mirror_levels.items():
+        left, right = (29.8, 108.0) if net == "vdd18" else (x1, x2)
+        box(cell, "met2", left, y - STRAP / 2, right, y + STRAP / 2)
+    label(cell, "met2", "vdd18", CENTRE - 0.5, mirror_levels["vdd18"] - STRAP / 2, CENTRE + 0.5,
+          mirror_levels["vdd18"] + STRAP / 2)
+    inverters = {}
+    for name, x, net in (("ilp", 30.0, "clo"), ("ihp", 107.3, "chi")):
+        device = island(cell, x, Y_MIRROR, 1.0, 0.15, "vdd18", net, pmos=True)
+        drop(cell, device, mirror_levels, True)
+        inverters[name] = device
+    # well taps at both ends of the islands, and a strip under them so that no source is far from one
+    for x in (43.7, 95.1):
+        tap(cell, x, Y_MIRROR - 1.05, x + 0.6, Y_MIRROR + 2.0, ntap=True)
+        m1(cell, x + 0.3, mirror_levels["vdd18"] - PAD / 2, Y_MIRROR - 1.0, 0.4)
+        box(cell, "via", x + 0.225, mirror_levels["vdd18"] - 0.075, x + 0.375, mirror_levels["vdd18"] + 0.075)
+    tap_strip(cell, 44.3, Y_MIRROR - 1.05, 95.1, Y_MIRROR - 0.55, ntap=True)
+    box(cell, "nwell", 28.5, Y_MIRROR - 1.6, 110.0, Y_MIRROR + 3.4)
+
+    # output inverters: a gate riser from lo_o through both bars and a drain riser between the drains
+    for n_name, p_name, out, net, gate_x in (("iln", "ilp", "clo", "lo_o", 29.4), ("ihn", "ihp", "chi", "hi_o", 109.4)):
+        n_side, p_side = small[n_name], inverters[p_name]
+        for device in (n_side, p_side):
+            bar = device["bars"]["t"]
+            box(cell, "met1", min(gate_x, bar[0]) - 0.2, middle(bar) - 0.145, max(gate_x, bar[2]) + 0.2,
+                middle(bar) + 0.145)
+            via1(cell, gate_x, middle(bar))
+            via2(cell, gate_x, middle(bar))
+        level = small_levels[net[:2]][net]
+        via2(cell, gate_x, level)
+        riser(cell, gate_x, level, middle(p_side["bars"]["t"]))
+        drain_x = n_side["strips"][1]
+        for device in (n_side, p_side):
+            y = device["y"] + device["w"] / 2
+            via1(cell, drain_x, y)
+            via2(cell, drain_x, y)
+        riser(cell, drain_x, n_side["y"] + n_side["w"] / 2, p_side["y"] + p_side["w"] / 2)
+        label(cell, "met3", out, drain_x - RISER / 2, 64.0, drain_x + RISER / 2, 65.0)
+
+    # risers between the rows
+    bar_s = sink["bars"]["t"]
+    bars = {side: pairs[side]["bars"] for side in pairs}
+    risers = [
+        ("lo_r", 42.0, [sink_levels["lo_r"], Y_FOLLOWER + 3.0], middle(bars["lo"]["t"])),
+        ("hi_r", 98.0, [sink_levels["hi_r"], Y_FOLLOWER + 3.0], middle(bars["hi"]["t"])),
+        ("lo_b", x_of["lo_b"], [start_y["lo_b"], sink_levels["lo_b"]], middle(bars["lo"]["b"])),
+        ("hi_b", x_of["hi_b"], [start_y["hi_b"], sink_levels["hi_b"]], middle(bars["hi"]["b"])),
+        ("lo_a", x_of["lo_a"], [start_y["lo_a"], Y_FOLLOWER + 1.0], None),
+        ("hi_a", x_of["hi_a"], [start_y["hi_a"], Y_FOLLOWER + 1.0], None),
+        ("nb", 66.0, [mirror_levels["nb"]], middle(bar_s)),
+        ("vdd18", 72.0, [Y_FOLLOWER + 6.0, mirror_levels["vdd18"]], None),
+        ("lo_t", 46.0, [Y_PAIR + 6.0, mirror_levels["lo_t"]], None),
+        ("hi_t", 92.0, [Y_PAIR + 6.0, mirror_levels["hi_t"]], None),
+        ("lo_dm", 50.0, [Y_PAIR + 1.0, small_levels["lo"]["lo_dm"]], None),
+        ("lo_dr", 52.0, [Y_PAIR + 3.0, small_levels["lo"]["lo_dr"]], None),
+        ("hi_dm", 88.0, [Y_PAIR + 1.0, small_levels["hi"]["hi_dm"]], None),
+        ("hi_dr", 86.0, [Y_PAIR + 3.0, small_levels["hi"]["hi_dr"]], None),
+        ("lo_o", 58.0, [small_levels["lo"]["lo_o"], mirror_levels["lo_o"]], None),
+        ("hi_o", 84.0, [small_levels["hi"]["hi_o"], mirror_levels["hi_o"]], None),
+    ]
+    for net, x, levels, bar_y in risers:
+        for y in levels:
+            if y != levels[0] or net not in ("lo_b", "hi_b", "lo_a", "hi_a"):
+                via2(cell, x, y)
+        ends = list(levels)
+        if bar_y is not None:
+            via1(cell, x, bar_y)
+            via2(cell, x, bar_y)
+            ends.append(bar_y)
+        riser(cell, x, min(ends), max(ends))
+
+    # threshold capacitors beside the rows: top plate on the follower side, bottom plate by a tab
+    for side, x, top_x, tab_x in (("lo", 3.0, 25.0, 28.0), ("hi", 114.0, 114.0, 111.0)):
+        cap_mim_m3_1(cell, x, 27.0, 22.0, 22.0)
+        plate = (x - 0.5, x + 22.5)
+        tab = (plate[1], tab_x + 0.9) if side == "lo" else (tab_x - 0.9, plate[0])
+        box(cell, "met3", tab[0], 32.2, tab[1], 33.8)
+        via3(cell, tab_x, 33.0)
+        via3(cell, x_of[f"{side}_a"], 30.5)
+        via3(cell, x_of[f"{side}_b"], 33.0)
+        box(cell, "met4", min(x_of[f"{side}_a"], top_x), 29.7, max(x_of[f"{side}_a"], top_x), 31.3)
+        box(cell, "met4", min(x_of[f"{side}_b"], tab_x), 32.2, max(x_of[f"{side}_b"], tab_x), 33.8)
+    riser(cell, x_of["lo_a"], Y_FOLLOWER + 1.0, 30.5)
+    riser(cell, x_of["hi_a"], Y_FOLLOWER + 1.0, 30.5)
+
+    # vbn is not used inside; its pin sits alone
+    box(cell, "met3", 5.0, 60.0, 7.0, 62.0)
+    label(cell, "met3", "vbn", 5.0, 60.0, 7.0, 62.0)
+
+    # VSS tap ring, joined by the sink sources, the small devices' sources and the resistor dummies
+    x1, y1, x2, y2 = tap_ring(cell, cell.dbbox())
+    vss_s = sink_levels["vss"]
+    box(cell, "met2", x_sink + sink["length"] - 0.2, vss_s - STRAP / 2, x2 - 0.1, vss_s + STRAP / 2)
+    via1(cell, x2 - RING_WIDTH / 2, vss_s)
+    y = small_levels["lo"]["vss"]
+    box(cell, "met2", x1 + 0.1, y - STRAP / 2, 47.5, y + STRAP / 2)
+    box(cell, "met2", 91.2, y - STRAP / 2, x2 - 0.1, y + STRAP / 2)
+    via1(cell, x1 + RING_WIDTH / 2, y)
+    via1(cell, x2 - RING_WIDTH / 2, y)
+    for i in (0, ACTIVE + 1):
+        box(cell, "met1", i * RES_PITCH, y1 + 0.5, i * RES_PITCH + RES_W, -2.16)
+
+    # substrate strips across the block under the sinks, the followers and the small devices
+    for y in (Y_SINK - 1.6, Y_FOLLOWER - 1.8, Y_SMALL - 1.05):
+        tap_strip(cell, x1 + RING_WIDTH, y, x2 - RING_WIDTH, y + 0.5)
+    label(cell, "met1", "vss", x1 + 0.1, 30.0, x1 + RING_WIDTH - 0.1, 31.0)
+    return cell
+
+
+if __name__ == "__main__":
+    write(bpa_cmp(), "bpa_cmp")
