@@ -20,7 +20,7 @@ RES_W, RES_PITCH, RES_L = 1.41, 2.41, 9.33
 LOW = (3, 10, 17, 24, 31, 38, 45, 52)
 ACTIVE = 56
 
-# finger patterns: A is the main device, B the replica, d a dummy shorted to its neighbour
+# finger patterns: A is the main device, B the replica
 FOLLOWERS = "A" + "BBAA" * 6 + "BB" + "A"
 PAIR = "A" + "BBAA" * 3 + "B"
 
@@ -31,6 +31,11 @@ SINKS += SINKS[::-1]
 # vbp mirror, one finger an island, every source on the left
 MIRROR = ["lo_t", "hi_t", "lo_t", "hi_t", "hi_t", "lo_o", "nb", "hi_o", "lo_t", "lo_t", "hi_t", "lo_t", "hi_t"]
 ISLAND_GAP = 0.5
+
+# The end dummies of the followers and the pairs sit on their own diffusion, so that they can
+# be shorted to vdd18 or the tail. Shorted to their neighbouring strip they would hang some
+# 80 fF of gate on the mirror nodes and double the comparator's delay.
+DUMMY_GAP = 0.4
 
 # rows from the bottom (diffusion's lower edge)
 Y_SINK, Y_FOLLOWER, Y_PAIR, Y_SMALL, Y_MIRROR = 18.5, 27.5, 42.0, 59.5, 69.5
@@ -73,16 +78,27 @@ def middle(bar):
 
 
 def strip_nets(pattern, shared, nets):
-    """Strip nets of a row of end dummies round pattern: odd strips take their finger's net."""
-    strips = [None] * (len(pattern) + 3)
-    for index in range(1, len(pattern) + 2):
-        if index % 2 == 0:
-            strips[index] = shared
-        else:
-            finger = pattern[index - 1] if index - 1 < len(pattern) else pattern[-1]
-            strips[index] = nets[finger]
-    strips[0], strips[-1] = strips[1], strips[-2]
+    """Strip nets of a row of fingers: even strips take their finger's net, odd ones the shared net."""
+    strips = []
+    for index in range(len(pattern) + 1):
+        finger = pattern[min(index, len(pattern) - 1)]
+        strips.append(shared if index % 2 else nets[finger])
     return strips
+
+
+def group(cell, x, y, w, l, pattern, pmos):
+    """A row of fingers, A on the lower bar and B on the upper one, between two dummy islands."""
+    dummy = l + 0.72
+    left = mos(cell, x, y, w, l, ["d"], pmos=pmos, marks=False)
+    sides = ["b" if f == "A" else "t" for f in pattern]
+    device = mos(cell, x + dummy + DUMMY_GAP, y, w, l, sides, pmos=pmos, marks=False)
+    right_x = x + dummy + DUMMY_GAP + device["length"] + DUMMY_GAP
+    right = mos(cell, right_x, y, w, l, ["d"], pmos=pmos, marks=False)
+    end = right_x + dummy
+    box(cell, "psdm" if pmos else "nsdm", x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
+    device["dummies"] = left["strips"] + right["strips"]
+    device["span"] = (x, end)
+    return device
 
 
 def straps(cell, device, nets, levels):
@@ -214,16 +230,17 @@ def bpa_cmp():
     # level shift followers, lo group left of the centre and hi group right of it
     followers = {}
     for side, x in (("lo", 36.0), ("hi", 76.0)):
-        sides = ["d"] + ["b" if f == "A" else "t" for f in FOLLOWERS] + ["d"]
-        device = mos(cell, x, Y_FOLLOWER, 10.0, 0.5, sides, marks=False)
+        device = group(cell, x, Y_FOLLOWER, 10.0, 0.5, FOLLOWERS, False)
         nets = strip_nets(FOLLOWERS, "vdd18", {"A": f"{side}_a", "B": f"{side}_r"})
         levels = {f"{side}_a": Y_FOLLOWER + 1.0, f"{side}_r": Y_FOLLOWER + 3.0, "vdd18": Y_FOLLOWER + 6.0}
         straps(cell, device, nets, levels)
+        for centre in device["dummies"]:
+            box(cell, "via", centre - 0.075, levels["vdd18"] - 0.075, centre + 0.075, levels["vdd18"] + 0.075)
         followers[side] = device
     lo, hi = followers["lo"], followers["hi"]
 
     # join the two groups: drains in met2, vholdr in met1, vhold over the dummies in met2
-    box(cell, "met2", lo["strips"][-1], Y_FOLLOWER + 6.0 - STRAP / 2, hi["strips"][0], Y_FOLLOWER + 6.0 + STRAP / 2)
+    box(cell, "met2", lo["span"][0], Y_FOLLOWER + 6.0 - STRAP / 2, hi["span"][1], Y_FOLLOWER + 6.0 + STRAP / 2)
     top_lo, top_hi = lo["bars"]["t"], hi["bars"]["t"]
     box(cell, "met1", top_lo[2], middle(top_lo) - 0.145, top_hi[0], middle(top_lo) + 0.145)
     label(cell, "met1", "vholdr", 66.0, middle(top_lo) - 0.145, 67.0, middle(top_lo) + 0.145)
@@ -236,15 +253,15 @@ def bpa_cmp():
     # input pairs, each in its own well on its tail
     pairs = {}
     for side, x in (("lo", 38.0), ("hi", 78.0)):
-        sides = ["d"] + ["b" if f == "A" else "t" for f in PAIR] + ["d"]
-        device = mos(cell, x, Y_PAIR, 10.0, 1.0, sides, pmos=True, marks=False)
+        device = group(cell, x, Y_PAIR, 10.0, 1.0, PAIR, True)
         nets = strip_nets(PAIR, f"{side}_t", {"A": f"{side}_dm", "B": f"{side}_dr"})
         levels = {f"{side}_dm": Y_PAIR + 1.0, f"{side}_dr": Y_PAIR + 3.0, f"{side}_t": Y_PAIR + 6.0}
         straps(cell, device, nets, levels)
-        left, right = x - 1.2, x + device["length"] + 0.6
+        left, right = x - 1.2, device["span"][1] + 0.6
+        for centre in device["dummies"] + [left + 0.3, right + 0.3]:
+            box(cell, "via", centre - 0.075, levels[f"{side}_t"] - 0.075, centre + 0.075, levels[f"{side}_t"] + 0.075)
         for tap_x in (left, right):
             tap(cell, tap_x, Y_PAIR, tap_x + 0.6, Y_PAIR + 10.0, ntap=True)
-            via1(cell, tap_x + 0.3, Y_PAIR + 6.0)
         box(cell, "met2", left + 0.1, Y_PAIR + 6.0 - STRAP / 2, right + 0.5, Y_PAIR + 6.0 + STRAP / 2)
         box(cell, "nwell", left - 0.5, Y_PAIR - 1.2, right + 1.1, Y_PAIR + 11.2)
         pairs[side] = device
@@ -351,7 +368,7 @@ def bpa_cmp():
     bar_s = sink["bars"]["t"]
     bars = {side: pairs[side]["bars"] for side in pairs}
     risers = [
-        ("lo_r", 42.0, [sink_levels["lo_r"], Y_FOLLOWER + 3.0], middle(bars["lo"]["t"])),
+        ("lo_r", 43.0, [sink_levels["lo_r"], Y_FOLLOWER + 3.0], middle(bars["lo"]["t"])),
         ("hi_r", 98.0, [sink_levels["hi_r"], Y_FOLLOWER + 3.0], middle(bars["hi"]["t"])),
         ("lo_b", x_of["lo_b"], [start_y["lo_b"], sink_levels["lo_b"]], middle(bars["lo"]["b"])),
         ("hi_b", x_of["hi_b"], [start_y["hi_b"], sink_levels["hi_b"]], middle(bars["hi"]["b"])),
