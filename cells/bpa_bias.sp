@@ -180,7 +180,11 @@ xsw_bo vga bo_n sw_bo vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2
 
 * class-A replica
 * two 2.5 um fingers of MA (1/48) keep the back-off replica under 50 uA
-xrep_a rep_x vga vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* They are drawn as a slice of MA's row, with dummies in place of the MB fingers, so
+* each finger shares both strips at MA's pitch and the diffusion around it matches MA's.
+* The two dummies on the drain strips are off on vss and add only their leakage.
+xrep_a rep_x vga vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrep_a_dummy rep_x vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * cascode near the density of MC
 * Its gate sits 2.9% of VDDPA - vcas above vcas, which makes up the DIBL it loses
 * against MC with 2 V less drain and follows VDDPA as that DIBL does.

@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (  # noqa: E402
-    HEAD, box, cap_mim_m3_1, cuts, fingers, label, layout, mos, nm, res_high_po, snap, tap,
+    HEAD, box, cap_mim_m3_1, cuts, fingers, label, layout, mos, nm, res_high_po, snap, strap, tap,
     write,
 )
 
@@ -47,6 +47,10 @@ def resistor(w, length, count, nets, gap=1.0):
             "gap": gap, "well": None}
 
 
+def ma_slice(gap=3.0):
+    return {"kind": "slice", "gap": gap, "well": None}
+
+
 def capacitor(size, net, gap=1.6):
     return {"kind": "cap", "size": size, "net": net, "gap": gap, "well": None}
 
@@ -83,6 +87,43 @@ def draw_fet(row, entry, x, terminals):
     if bar and not diode:
         terminals.append((entry["gate"], "gate", (bar[0] + bar[2]) / 2, bar[3] - 0.04, "met1"))
     return device["length"], w
+
+
+# one period of MA's row in bpa_out, two MA fingers among six MB fingers
+MA_PERIOD = "BABBBBAB"
+
+
+def draw_slice(row, entry, x, terminals):
+    """The class-A replica as a slice of MA's row, with the MB fingers drawn as dummies on vss.
+
+    Each replica finger shares its diffusion with a finger on either side at MA's pitch and
+    faces it in MA's orientation, drain strip first for the first and last for the second.
+    """
+    sides = ["d"] + ["t" if finger == "A" else "b" for finger in MA_PERIOD] + ["d"]
+    device = mos(row, x, 0.0, 2.5, 0.15, sides, marks=False)
+    strips = device["strips"]
+    drains = [MA_PERIOD.index("A") + 1, MA_PERIOD.rindex("A") + 2]
+
+    # dummy gates and source strips on one met1 bar below the row
+    bar = device["bars"]["b"]
+    middle = (bar[1] + bar[3]) / 2
+    box(row, "met1", strips[0] - 0.13, middle - 0.145, strips[-1] + 0.13, middle + 0.145)
+    for index, centre in enumerate(strips):
+        if index not in drains:
+            box(row, "met1", centre - 0.13, middle, centre + 0.13, 0.2)
+    terminals.append(("vss", "sd", strips[0], middle, "met1"))
+
+    # drains in met2 over the row, out to a met1 drop at its right end
+    strap(row, device, 1.0, 1.6, drains)
+    drop = strips[-1] + 0.63
+    box(row, "met2", strips[-1], 1.0, drop + 0.13, 1.6)
+    cuts(row, "via", drop - 0.075, 1.085, drop + 0.075, 1.515)
+    box(row, "met1", drop - 0.13, 1.0, drop + 0.13, 1.6)
+    terminals.append(("rep_x", "sd", drop, 1.0, "met1"))
+
+    top = device["bars"]["t"]
+    terminals.append(("vga", "gate", (top[0] + top[2]) / 2, top[3] - 0.04, "met1"))
+    return device["length"], 2.5
 
 
 def draw_tap(row, entry, x, terminals):
@@ -124,7 +165,7 @@ def draw_capacitor(row, entry, x, terminals):
 
 
 DRAW = {"nfet": draw_fet, "pfet": draw_fet, "nfet_hv": draw_fet, "pfet_hv": draw_fet,
-        "ntap": draw_tap, "ptap": draw_tap, "res": draw_resistor, "cap": draw_capacitor}
+        "slice": draw_slice, "ntap": draw_tap, "ptap": draw_tap, "res": draw_resistor, "cap": draw_capacitor}
 
 
 STRIP = (-1.65, -1.2)
@@ -339,7 +380,7 @@ def bias_rows():
         fet("nfet_hv", 4, 0.5, ["cas_mid", "cas_top"], "cas_top"),
         fet("nfet_hv", 4, 0.5, ["casd_mid", "casd_top"], "casd_top"),
         fet("nfet_hv", 10, 0.5, alternate("vga", "rep_x", 5), "vcas_rep"),
-        fet("nfet", 2.5, 0.15, ["vss", "rep_x", "vss"], "vga", gap=3.0),
+        ma_slice(),
         substrate_tap(),
     ])
 
