@@ -8,7 +8,11 @@ xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8
 * reference sinks, 10 uA each, same device as xref
 * L is 4 um to halve their loss to drain voltage. xsink_p18 sets the DAC's scale
 * and sits 0.3 V below the pin at ss_cold.
-xsink_p18 pb18 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* xsink_p18 has 4.2 um fingers and sinks about 10.5 uA, so the reference, one DAC
+* unit device, sets pb18 near where the 5.2 um reference set it at 10 uA. A unit then
+* carries the reference's own current, and a code step is 1 mA in MA. With 10 uA in
+* the reference the code 15 step came out 0.77 mA short and missed the class-A step row.
+xsink_p18 pb18 iref vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96
 xsink_vbp vbp iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xsink_ppa sink_ppa_c npt vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xsink_cas cas_gate iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -24,11 +28,14 @@ xcasc_casd casd_gate vdd18 sink_casd_c vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.
 * vbp line, 4/2 diode at 10 uA
 xvbp vbp vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vdd18 mirror, 10 uA in 5.2/0.5
+* vdd18 mirror, 10 uA in one DAC unit device
 * The reference runs through a cascode and an always-on switch like those of the
 * legs, sized for 10 uA at the legs' density, so its drain sits at their drain
 * voltage at any corner and code. A bare diode would sit about 0.8 V lower.
-xp18_ref p18_drain pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* It is drawn in the DAC's diffusion at the units' width, and an off dummy closes
+* its drain strip as a unit's second finger would.
+xp18_ref p18_drain pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
+xp18_dummy p18_drain vdd18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
 xcasc_p18 p18_switch pb18_cas p18_drain vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_p18 pb18 vss p18_switch vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -68,6 +68,18 @@ def draw_fet(row, entry, x, terminals):
     if sides[-1] == "d":
         box(row, "met1", strips[-2] - 0.13, pad[0], strips[-1] + 0.13, pad[1])
 
+    # dummies inside the row, gate tied in li to the strip on their right
+    for index, side in enumerate(sides):
+        if side != "x":
+            continue
+        left, right, middle = strips[index] + 0.18, strips[index] + 0.18 + l, sum(pad) / 2
+        box(row, "poly", left, pad[0], right, -0.13)
+        box(row, "npc", left - 0.1, pad[0], right + 0.1, pad[1])
+        cuts(row, "licon", left + 0.05, middle - 0.085, right - 0.05, middle + 0.085)
+        tie = strips[index + 1]
+        box(row, "li", left - 0.03, middle - 0.085, tie + 0.085, middle + 0.085)
+        box(row, "li", tie - 0.085, middle - 0.085, tie + 0.085, 0.1)
+
     # diode strips up to the gate pad
     bar = device["bars"].get("t")
     diode = False
@@ -247,15 +259,17 @@ def bias_rows():
     rows = []
 
     # reference and sinks, then the PTAT pair, common centroid
-    sinks = ["vss", "cas_gate", "vss", "pb18", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c",
-             "vss", "pb18_cas", "pb18_cas"]
+    sinks = ["vss", "cas_gate", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c", "vss", "pb18_cas",
+             "pb18_cas"]
     ptat_b = ["pt_s", "ppt", "pt_s"]
     ptat_a = ["vss", "pt_a", "vss"]
     rows.append([
         substrate_tap(gap=0.0),
         fet("nfet", 4, 4, ["vss", "vss", "sink_ppa_c", "vss", "npt", "vss"], "npt",
             sides=["d", "t", "t", "t", "t"], gap=1.2),
-        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 11 + ["d"])),
+        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 9 + ["d"])),
+        fet("nfet", 4.2, 4, ["vss", "vss", "pb18", "vss", "vss"], "iref", sides=["d", "t", "t", "d"],
+            gap=1.0),
         fet("nfet", 10, 2, ["pt_s"] + ptat_b, "pt_a", sides=["d", "t", "t"], gap=2.0),
         abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
         fet("nfet", 10, 2, ptat_a, "pt_a"),
@@ -342,25 +356,21 @@ def bias_rows():
     cascodes.append(well_tap("vdd18"))
     rows.append(cascodes)
 
-    # class-A DAC round the reference, then the other mirror legs
-    # Every unit is two fingers on one drain strip, mirrored about xp18_ref, and the
-    # bit0 unit is split across it.
+    # class-A DAC round the reference
+    # Every unit is two fingers on one drain strip, mirrored about the middle. The
+    # reference is one more finger in the same diffusion, beside the bit0 unit, and a
+    # dummy on vdd18 closes its drain strip.
     order = ["dac_bit3", "dac_base", "dac_bit2", "dac_bit3", "dac_bit1", "dac_bit3", "dac_bit2",
              "dac_base", "dac_bit3"]
-    left = ["vdd18", "vdd18"]
+    half = []
     for net in order:
-        left += [net, "vdd18"]
-    left.append("dac_bit0")
-    right = ["dac_bit0", "vdd18"]
-    for net in reversed(order):
-        right += [net, "vdd18"]
-    right.append("vdd18")
+        half += [net, "vdd18"]
+    middle = ["dac_bit0", "vdd18", "p18_drain", "vdd18"]
+    strips = ["vdd18", "vdd18"] + half + middle + half[-2::-1] + ["vdd18", "vdd18"]
+    sides = ["d"] + ["t"] * 21 + ["x"] + ["t"] * 18 + ["d"]
     unit = 5.46
     mirror = [well_tap("vdd18", gap=0.0)]
-    mirror.append(fet("pfet", unit, 0.5, left, "pb18", sides=["d"] + ["t"] * 19, gap=0.8,
-                      well="vdd18"))
-    mirror.append(fet("pfet", 5.2, 0.5, ["vdd18", "p18_drain"], "pb18", well="vdd18"))
-    mirror.append(fet("pfet", unit, 0.5, right, "pb18", sides=["t"] * 19 + ["d"], well="vdd18"))
+    mirror.append(fet("pfet", unit, 0.5, strips, "pb18", sides=sides, gap=0.8, well="vdd18"))
     mirror.append(fet("pfet", 7.565, 0.5, alternate("vdd18", "dac_bo", 3), "pb18", well="vdd18"))
     for w, fingers, drain, gate in (
             (5.2, 1, "pcas_top", "pcas_top"), (5.2, 1, "vbn_drain", "pb18"),
