@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (  # noqa: E402
-    HEAD, box, cap_mim_m3_1, cuts, fingers, label, layout, mos, nm, res_high_po, snap, tap,
+    HEAD, box, cap_mim_m3_1, cuts, fingers, label, layout, mos, nm, res_high_po, snap, strap, tap,
     write,
 )
 
@@ -47,6 +47,10 @@ def resistor(w, length, count, nets, gap=1.0):
             "gap": gap, "well": None}
 
 
+def ma_slice(gap=3.0):
+    return {"kind": "slice", "gap": gap, "well": None}
+
+
 def capacitor(size, net, gap=1.6):
     return {"kind": "cap", "size": size, "net": net, "gap": gap, "well": None}
 
@@ -63,6 +67,18 @@ def draw_fet(row, entry, x, terminals):
         box(row, "met1", strips[0] - 0.13, pad[0], strips[1] + 0.13, pad[1])
     if sides[-1] == "d":
         box(row, "met1", strips[-2] - 0.13, pad[0], strips[-1] + 0.13, pad[1])
+
+    # dummies inside the row, gate tied in li to the strip on their right
+    for index, side in enumerate(sides):
+        if side != "x":
+            continue
+        left, right, middle = strips[index] + 0.18, strips[index] + 0.18 + l, sum(pad) / 2
+        box(row, "poly", left, pad[0], right, -0.13)
+        box(row, "npc", left - 0.1, pad[0], right + 0.1, pad[1])
+        cuts(row, "licon", left + 0.05, middle - 0.085, right - 0.05, middle + 0.085)
+        tie = strips[index + 1]
+        box(row, "li", left - 0.03, middle - 0.085, tie + 0.085, middle + 0.085)
+        box(row, "li", tie - 0.085, middle - 0.085, tie + 0.085, 0.1)
 
     # diode strips up to the gate pad
     bar = device["bars"].get("t")
@@ -83,6 +99,43 @@ def draw_fet(row, entry, x, terminals):
     if bar and not diode:
         terminals.append((entry["gate"], "gate", (bar[0] + bar[2]) / 2, bar[3] - 0.04, "met1"))
     return device["length"], w
+
+
+# one period of MA's row in bpa_out, two MA fingers among six MB fingers
+MA_PERIOD = "BABBBBAB"
+
+
+def draw_slice(row, entry, x, terminals):
+    """The class-A replica as a slice of MA's row, with the MB fingers drawn as dummies on vss.
+
+    Each replica finger shares its diffusion with a finger on either side at MA's pitch and
+    faces it in MA's orientation, drain strip first for the first and last for the second.
+    """
+    sides = ["d"] + ["t" if finger == "A" else "b" for finger in MA_PERIOD] + ["d"]
+    device = mos(row, x, 0.0, 2.5, 0.15, sides, marks=False)
+    strips = device["strips"]
+    drains = [MA_PERIOD.index("A") + 1, MA_PERIOD.rindex("A") + 2]
+
+    # dummy gates and source strips on one met1 bar below the row
+    bar = device["bars"]["b"]
+    middle = (bar[1] + bar[3]) / 2
+    box(row, "met1", strips[0] - 0.13, middle - 0.145, strips[-1] + 0.13, middle + 0.145)
+    for index, centre in enumerate(strips):
+        if index not in drains:
+            box(row, "met1", centre - 0.13, middle, centre + 0.13, 0.2)
+    terminals.append(("vss", "sd", strips[0], middle, "met1"))
+
+    # drains in met2 over the row, out to a met1 drop at its right end
+    strap(row, device, 1.0, 1.6, drains)
+    drop = strips[-1] + 0.63
+    box(row, "met2", strips[-1], 1.0, drop + 0.13, 1.6)
+    cuts(row, "via", drop - 0.075, 1.085, drop + 0.075, 1.515)
+    box(row, "met1", drop - 0.13, 1.0, drop + 0.13, 1.6)
+    terminals.append(("rep_x", "sd", drop, 1.0, "met1"))
+
+    top = device["bars"]["t"]
+    terminals.append(("vga", "gate", (top[0] + top[2]) / 2, top[3] - 0.04, "met1"))
+    return device["length"], 2.5
 
 
 def draw_tap(row, entry, x, terminals):
@@ -124,7 +177,7 @@ def draw_capacitor(row, entry, x, terminals):
 
 
 DRAW = {"nfet": draw_fet, "pfet": draw_fet, "nfet_hv": draw_fet, "pfet_hv": draw_fet,
-        "ntap": draw_tap, "ptap": draw_tap, "res": draw_resistor, "cap": draw_capacitor}
+        "slice": draw_slice, "ntap": draw_tap, "ptap": draw_tap, "res": draw_resistor, "cap": draw_capacitor}
 
 
 STRIP = (-1.65, -1.2)
@@ -206,15 +259,17 @@ def bias_rows():
     rows = []
 
     # reference and sinks, then the PTAT pair, common centroid
-    sinks = ["vss", "cas_gate", "vss", "pb18", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c",
-             "vss", "pb18_cas", "pb18_cas"]
+    sinks = ["vss", "cas_gate", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c", "vss", "pb18_cas",
+             "pb18_cas"]
     ptat_b = ["pt_s", "ppt", "pt_s"]
     ptat_a = ["vss", "pt_a", "vss"]
     rows.append([
         substrate_tap(gap=0.0),
         fet("nfet", 4, 4, ["vss", "vss", "sink_ppa_c", "vss", "npt", "vss"], "npt",
             sides=["d", "t", "t", "t", "t"], gap=1.2),
-        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 11 + ["d"])),
+        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 9 + ["d"])),
+        fet("nfet", 4.2, 4, ["vss", "vss", "pb18", "vss", "vss"], "iref", sides=["d", "t", "t", "d"],
+            gap=1.0),
         fet("nfet", 10, 2, ["pt_s"] + ptat_b, "pt_a", sides=["d", "t", "t"], gap=2.0),
         abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
         fet("nfet", 10, 2, ptat_a, "pt_a"),
@@ -301,25 +356,21 @@ def bias_rows():
     cascodes.append(well_tap("vdd18"))
     rows.append(cascodes)
 
-    # class-A DAC round the reference, then the other mirror legs
-    # Every unit is two fingers on one drain strip, mirrored about xp18_ref, and the
-    # bit0 unit is split across it.
+    # class-A DAC round the reference
+    # Every unit is two fingers on one drain strip, mirrored about the middle. The
+    # reference is one more finger in the same diffusion, beside the bit0 unit, and a
+    # dummy on vdd18 closes its drain strip.
     order = ["dac_bit3", "dac_base", "dac_bit2", "dac_bit3", "dac_bit1", "dac_bit3", "dac_bit2",
              "dac_base", "dac_bit3"]
-    left = ["vdd18", "vdd18"]
+    half = []
     for net in order:
-        left += [net, "vdd18"]
-    left.append("dac_bit0")
-    right = ["dac_bit0", "vdd18"]
-    for net in reversed(order):
-        right += [net, "vdd18"]
-    right.append("vdd18")
+        half += [net, "vdd18"]
+    middle = ["dac_bit0", "vdd18", "p18_drain", "vdd18"]
+    strips = ["vdd18", "vdd18"] + half + middle + half[-2::-1] + ["vdd18", "vdd18"]
+    sides = ["d"] + ["t"] * 21 + ["x"] + ["t"] * 18 + ["d"]
     unit = 5.46
     mirror = [well_tap("vdd18", gap=0.0)]
-    mirror.append(fet("pfet", unit, 0.5, left, "pb18", sides=["d"] + ["t"] * 19, gap=0.8,
-                      well="vdd18"))
-    mirror.append(fet("pfet", 5.2, 0.5, ["vdd18", "p18_drain"], "pb18", well="vdd18"))
-    mirror.append(fet("pfet", unit, 0.5, right, "pb18", sides=["t"] * 19 + ["d"], well="vdd18"))
+    mirror.append(fet("pfet", unit, 0.5, strips, "pb18", sides=sides, gap=0.8, well="vdd18"))
     mirror.append(fet("pfet", 7.565, 0.5, alternate("vdd18", "dac_bo", 3), "pb18", well="vdd18"))
     for w, fingers, drain, gate in (
             (5.2, 1, "pcas_top", "pcas_top"), (5.2, 1, "vbn_drain", "pb18"),
@@ -339,7 +390,7 @@ def bias_rows():
         fet("nfet_hv", 4, 0.5, ["cas_mid", "cas_top"], "cas_top"),
         fet("nfet_hv", 4, 0.5, ["casd_mid", "casd_top"], "casd_top"),
         fet("nfet_hv", 10, 0.5, alternate("vga", "rep_x", 5), "vcas_rep"),
-        fet("nfet", 2.5, 0.15, ["vss", "rep_x", "vss"], "vga", gap=3.0),
+        ma_slice(),
         substrate_tap(),
     ])
 
