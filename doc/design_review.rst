@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. A second reading of the plan added cases S1 to S4. R10 to R12 came
 from the first whole circuit at tt, R13 to R17 from a review of the ground split, R18 from
-the first records at the corners, and R19 to R22 and R25 from a review of the drawn core. Each row gives
-the failing case, its severity, the fix taken and the run that covers it.
+the first records at the corners, and R19 to R25 and the lesser points L1 to L3 from a review
+of the drawn core. Each row gives the failing case, its severity, the fix taken and the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +207,42 @@ the failing case, its severity, the fix taken and the run that covers it.
      - A vswr bench: VSWR 3:1 and 10:1 at eight phases, full mode at 6 dBm drive.
      - rows vswr3_oxide_thin, vswr3_mc_vgs, vswr3_mc_vds, vswr3_spur and the vswr10 rows at
        ff_cold.
+   * - R23
+     - The class-A replica that sets vga is not drawn like MA (no dummies, its own diffusion
+       ends), so length-of-diffusion and proximity shifts set a ratio error.
+     - medium
+     - The replica is one eight-finger period of MA's row (2.5 um fingers, l = 0.15, MA's strip
+       width, pitch and shared diffusion) with the MB positions as dummies and an end dummy on
+       each side.
+     - rows iq_backoff and iq_backoff_code15 at tt and dac_steps (bias bench, class-A step
+       error) at every corner, and the block row dac_steps of signoff/bpa_bias.toml, on the
+       extracted blocks.
+   * - R24
+     - Current density is not checked against the kit's figures.
+     - medium
+     - Each RF strip and cut is recorded as drawn with the share of the full-mode current that
+       crosses it, and judged against the average and RMS figures of the kit's technology LEF.
+       The class-A/B straps got a third via a strip, M1's strips were widened and drvo's pin
+       widened to 4.2 um (design notes, Current density).
+     - `make layout` runs layout/current_density.py, which prints every strip and each block's
+       worst ratio (42% in bpa_out, 39% in bpa_drv) and fails above the figure.
+   * - L1
+     - The MIM capacitor at drvo may be counted twice in the merged netlist.
+     - low
+     - Checked against the drawn plates: Magic reports each MIM's plate overlap inside capm as
+       wiring capacitance (189 fF of the 204 fF between drvo and ga). signoff takes a netlist
+       with it removed for no extraction, so it stays, and the item is open in signoff/pending
+       (mim_plates_counted_twice).
+     - layout/merge_fingers.py prints each pair's share on every `make extracted`.
+   * - L2
+     - The DAC's reference device is 5.2 um of one finger while its units are 5.46 um.
+     - low
+     - The reference is one DAC unit (5.46 um), drawn among the units; its sink is 21/20 of
+       the others, so each unit carries the reference's current and a code step stays 1 mA.
+     - row dac_steps (bias bench) at every corner and the block row dac_steps of
+       signoff/bpa_bias.toml.
+   * - L3
+     - bpa_out's substrate node is tied to the board's ground beyond both bonds.
+     - low
+     - layout/merge_fingers.py ties it to the cell's own ground (VSSPA).
+     - every amplifier bench on the merged netlists.

@@ -1,4 +1,4 @@
-"""Draw the three drawn blocks side by side into doc/core.png.
+"""Draw the five drawn blocks side by side into doc/core.png.
 
     python3 layout/plot_core.py        (after make layout)
 
@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import BLOCK_SPACE  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["bpa_drv", "bpa_out", "bpa_bias"]
+CELLS = ["bpa_drv", "bpa_out", "bpa_bias", "bpa_det", "bpa_cmp"]
 
 
 def main():

@@ -180,6 +180,18 @@ there from 8.44 to 8.81%, before the gate-feed resistors.
 - **A 10 Mohm shunt on IREF took 0.76% of the reference.** The benches that read the DAC use
   1 Gohm.
 
+- **The drawn replica was not drawn like MA.** It had no dummies and diffusion ends of its own,
+  so length-of-diffusion and proximity shifts set a ratio error that no schematic shows. It is
+  now one eight-finger period of MA's row (B A B B B B A B at 2.5 um, l = 0.15, MA's strip width
+  and pitch), with the MB positions as dummies on VSS and an end dummy on each side, and Magic
+  extracts each replica finger with the areas of MA's inner fingers.
+- **A DAC reference of one 5.46 um unit moved the code step by 0.77 mA.** The reference was
+  5.2 um while the units are 5.46 um. Drawn as one unit among the units at 10 uA, the class-A
+  step error at tt rose from 0.21 to 0.77 mA (limit 0.5), because each unit then carried 10 uA
+  instead of 10.5 uA. The reference's sink now has 4.2 um fingers (21/20 of the other sinks), so
+  the reference takes 10.5 uA and each unit the reference's own current. The step error at tt is
+  0.08 mA, code 15 gives 19.7 mA and back-off 2.49 mA (bias bench at f079816, extracted bias).
+
 ## Detector and comparator
 
 - **Comparator headroom.** The pfet threshold of 1.0 to 1.15 V leaves no room for a plain pair
@@ -194,6 +206,29 @@ there from 8.44 to 8.81%, before the gate-feed resistors.
   reduced to 0.28 pF.
 - **The second harmonic moves the reading by about 1.2 dB at 7 dBm** in the half-wave
   weak-inversion follower, depending on its phase.
+
+- **The detector's levels did not settle in 45 ns.** Three of the seven staircase levels still
+  had up to 0.10 dB of output to come at the end of their 45 ns at every corner, because the
+  gate and cascode biases (RA with CcA, RV with MC's decap) move after each step. Doubling the
+  levels of the mismatch runs would have doubled the detector's 64 runs. The settling is now
+  judged on a bench of its own (detsettle): the same staircase from one include file with
+  200 ns levels, without mismatch, at the four corners, which also holds the reading's error.
+  The mismatch runs keep their 45 ns levels and judge the error only. At tt on the five drawn
+  blocks every level settles (0.0009 dB to come) and the error is 0.42 dB (signoff sim detsettle
+  at 7b76f04).
+- **Unit capacitors moved the reading.** The drawn detector builds both dividers from 40 equal
+  MIM units of 4.63 um in one common-centroid array, two rows of replica, C2, C1, C2, replica,
+  symmetric both ways. Even counts keep it point-symmetric, and of the even splits of 20 units
+  2:3 comes nearest, so C1 is 1.6% under and C2 1.6% over the squares they replace, and the
+  divider passes 1.9% less of the drain swing (0.3214 against 0.3276 at tt, schematic .ac). At
+  tt the error against the fixed law rose from 0.11 to 0.25 dB on the schematic detector and to
+  0.38 dB on the extracted one (detector bench without mismatch, at 6bd9f95 and 7b76f04).
+- **The drawn comparator decided 1.5 times slower.** Its trip points matched the schematic's
+  within 1% at every corner, but the low comparator took 56.5/65.9 ns (rise/fall) at tt against
+  38.3/43.1 ns, and hysteresis rose from 2.2 to 3.8% (cmp bench without mismatch, extracted
+  bpa_cmp at 4c7b4aa). End dummies shorted to their neighbour strips first put about 80 fF on
+  the mirror nodes and tails (71 ns); on their own diffusion that went. The rest is wiring on
+  lo_b, about 105 fF against 66 fF on lo_r.
 
 ## Sequencer and co-simulation
 
