@@ -4,9 +4,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import klayout.db as db  # noqa: E402
 from draw import (  # noqa: E402
-    RING_WIDTH, box, cap_mim_m3_1, cuts, label, layout, mos, res_high_po, strap, tap, tap_ring,
-    write,
+    RING_WIDTH, box, cap_mim_m3_1, cuts, label, layout, mos, nm, res_high_po, snap, strap, tap,
+    tap_ring, write,
 )
 
 # centre line of the block; the lo side sits left of it and the hi side right of it
@@ -28,8 +29,9 @@ PAIR = "A" + "BBAA" * 3 + "B"
 SINKS = ["lo_b", "lo_r", "nb", "hi_b", "hi_r", "nb"]
 SINKS += SINKS[::-1]
 
-# vbp mirror, one finger an island, every source on the left
-MIRROR = ["lo_t", "hi_t", "lo_t", "hi_t", "hi_t", "lo_o", "nb", "hi_o", "lo_t", "lo_t", "hi_t", "lo_t", "hi_t"]
+# vbp mirror of the tails and the sink bias, one finger an island, every source on the left;
+# both tails have their centroid on the middle island
+MIRROR = ["lo_t", "hi_t", "hi_t", "lo_t", "hi_t", "nb", "lo_t", "lo_t", "hi_t", "lo_t", "hi_t"]
 ISLAND_GAP = 0.5
 
 # The end dummies of the followers and the pairs sit on their own diffusion, so that they can
@@ -38,7 +40,29 @@ ISLAND_GAP = 0.5
 DUMMY_GAP = 0.4
 
 # rows from the bottom (diffusion's lower edge)
-Y_SINK, Y_FOLLOWER, Y_PAIR, Y_SMALL, Y_MIRROR = 18.5, 27.5, 42.0, 59.5, 69.5
+Y_SINK, Y_FOLLOWER, Y_PAIR, Y_SMALL, Y_MIRROR = 18.5, 27.5, 42.0, 55.0, 69.5
+
+# pair straps: the tail along the bottom, the mirror nodes along the top next to the small row
+PAIR_LEVELS = {"t": Y_PAIR + 1.0, "dm": Y_PAIR + 7.6, "dr": Y_PAIR + 9.0}
+
+# small row of the low side, the high side is its mirror image about CENTRE:
+# name, x, w, l, left strip, right strip, pmos
+SMALL = [("dl1", 44.0, 2.0, 2.0, "vss", "vss", False), ("nlm", 47.22, 2.0, 2.0, "vss", "dm", False),
+         ("nlr", 50.44, 2.0, 2.0, "vss", "dr", False), ("dl2", 53.66, 2.0, 2.0, "vss", "vss", False),
+         ("nl2", 57.0, 1.0, 1.0, "vss", "o", False), ("iln", 59.4, 0.5, 0.15, "vss", "out", False),
+         ("ilp", 61.1, 1.0, 0.15, "out", "vdd18", True), ("pl2", 62.6, 2.0, 2.0, "vdd18", "o", True)]
+
+# met2 and met1 lanes under the small row
+Y_VSS, Y_SUPPLY, Y_OUT, Y_LOAD = Y_SMALL - 1.25, Y_SMALL - 0.4, Y_SMALL + 0.7, Y_SMALL + 1.0
+
+# gain stage well, shared by both sides across the middle, and the points where the middle
+# feeds it: vdd18 from the follower drains' riser and vbp down from the mirror's gate line
+GAIN_WELL = (60.75, Y_SMALL - 0.5, 2 * CENTRE - 60.75, Y_SMALL + 3.3)
+X_SUPPLY, X_BIAS = 72.0, 64.0
+
+# low pair's left edge, the tail riser beyond it, and the inverter output's pin
+X_PAIR = 38.0
+TAIL_X, OUT_X = X_PAIR - 0.9, 60.65
 
 
 # wiring helpers
@@ -86,12 +110,12 @@ def strip_nets(pattern, shared, nets):
     return strips
 
 
-def group(cell, x, y, w, l, pattern, pmos):
+def group(cell, x, y, w, l, pattern, pmos, spans=None):
     """A row of fingers, A on the lower bar and B on the upper one, between two dummy islands."""
     dummy = l + 0.72
     left = mos(cell, x, y, w, l, ["d"], pmos=pmos, marks=False)
     sides = ["b" if f == "A" else "t" for f in pattern]
-    device = mos(cell, x + dummy + DUMMY_GAP, y, w, l, sides, pmos=pmos, marks=False)
+    device = mos(cell, x + dummy + DUMMY_GAP, y, w, l, sides, pmos=pmos, marks=False, spans=spans)
     right_x = x + dummy + DUMMY_GAP + device["length"] + DUMMY_GAP
     right = mos(cell, right_x, y, w, l, ["d"], pmos=pmos, marks=False)
     end = right_x + dummy
@@ -196,6 +220,100 @@ def resistors(cell):
     return {net: (centre(p), (head(p, "top")[1] + head(p, "top")[3]) / 2) for net, p in ends.items()}
 
 
+def low_side():
+    """Pair, load mirror and gain stage of the low comparator, in a cell of its own for mirroring.
+
+    The mirror nodes and the gain stage's output are the slow nodes of the comparator, so they
+    are kept short: the pair's strips carry met1 only where they meet their strap, the load
+    mirror and the gain stage sit right above the pair's drain straps, and the output runs
+    one short lane to its load and the inverter.
+    """
+    cell = layout.create_cell("bpa_cmp_low")
+
+    # input pair in its own well on its tail
+    nets = strip_nets(PAIR, "t", {"A": "dm", "B": "dr"})
+    device = group(cell, X_PAIR, Y_PAIR, 10.0, 1.0, PAIR, True,
+                   spans=lambda i: (PAIR_LEVELS[nets[i]] - 0.35, PAIR_LEVELS[nets[i]] + 0.35))
+    strips = device["strips"]
+    left, right = X_PAIR - 1.2, device["span"][1] + 0.6
+    for net, y in PAIR_LEVELS.items():
+        which = [i for i, n in enumerate(nets) if n == net]
+        x1, x2 = strips[which[0]] - 0.13, strips[which[-1]] + 0.13
+        if net == "t":
+            x1, x2 = left + 0.1, right + 0.5
+        box(cell, "met2", x1, y - STRAP / 2, x2, y + STRAP / 2)
+        for index in which:
+            cuts(cell, "via", strips[index] - 0.075, y - STRAP / 2 + 0.085, strips[index] + 0.075,
+                 y + STRAP / 2 - 0.085)
+    tail = PAIR_LEVELS["t"]
+    for centre in device["dummies"] + [left + 0.3, right + 0.3]:
+        box(cell, "via", centre - 0.075, tail - 0.075, centre + 0.075, tail + 0.075)
+    for tap_x in (left, right):
+        tap(cell, tap_x, Y_PAIR, tap_x + 0.6, Y_PAIR + 10.0, ntap=True)
+    box(cell, "nwell", left - 0.5, Y_PAIR - 1.2, right + 1.1, Y_PAIR + 11.2)
+
+    # small row: load mirror between dummies, gain stage and output inverter
+    small = {}
+    for name, x, w, l, first, second, pmos in SMALL:
+        small[name] = island(cell, x, Y_SMALL, w, l, first, second, pmos=pmos, dummy=name.startswith("d"))
+    n_end = small["iln"]["x"] + small["iln"]["length"]
+    box(cell, "nsdm", SMALL[0][1] - 0.125, Y_SMALL - 0.125, n_end + 0.125, Y_SMALL + 2.125)
+    p_end = small["pl2"]["x"] + small["pl2"]["length"]
+    box(cell, "psdm", small["ilp"]["x"] - 0.125, Y_SMALL - 0.125, p_end + 0.125, Y_SMALL + 2.125)
+
+    # n sources down to the vss strap
+    for name in ("dl1", "nlm", "nlr", "dl2", "nl2", "iln"):
+        drop(cell, small[name], {"vss": Y_VSS}, name not in ("dl1", "dl2"))
+    box(cell, "met2", SMALL[0][1] - 0.2, Y_VSS - STRAP / 2, small["iln"]["strips"][0] + 0.3, Y_VSS + STRAP / 2)
+
+    # load mirror: diode, shared gate, and both drains straight down onto the pair's straps
+    nlm, nlr = small["nlm"], small["nlr"]
+    bar = nlm["bars"]["t"]
+    m1(cell, nlm["strips"][1], Y_SMALL + 1.9, middle(bar) + 0.145)
+    box(cell, "met1", bar[0], middle(bar) - 0.145, nlr["bars"]["t"][2], middle(bar) + 0.145)
+    for device, net in ((nlm, "dm"), (nlr, "dr")):
+        x = device["strips"][1]
+        via1(cell, x, Y_LOAD)
+        via2(cell, x, Y_LOAD)
+        via2(cell, x, PAIR_LEVELS[net])
+        riser(cell, x, PAIR_LEVELS[net], Y_LOAD)
+
+    # gain stage gate down onto the pair's dr strap, beside the island
+    bar = small["nl2"]["bars"]["t"]
+    x = small["nl2"]["x"] - 0.31
+    box(cell, "met1", x - PAD / 2, middle(bar) - 0.145, bar[2], middle(bar) + 0.145)
+    via1(cell, x, middle(bar))
+    via2(cell, x, middle(bar))
+    via2(cell, x, PAIR_LEVELS["dr"])
+    riser(cell, x, PAIR_LEVELS["dr"], middle(bar))
+
+    # gain stage output: one met2 lane from the n drain to the p drain, both inverter gates on it
+    start, end = small["nl2"]["strips"][1], small["pl2"]["strips"][1]
+    box(cell, "met2", start - PAD / 2, Y_OUT - STRAP / 2, end + PAD / 2, Y_OUT + STRAP / 2)
+    for x in (start, end):
+        box(cell, "via", x - 0.075, Y_OUT - 0.075, x + 0.075, Y_OUT + 0.075)
+    for name in ("iln", "ilp"):
+        bar = small[name]["bars"]["t"]
+        x = (bar[0] + bar[2]) / 2
+        box(cell, "met2", x - PAD / 2, Y_OUT - STRAP / 2, x + PAD / 2, middle(bar) + PAD / 2)
+        box(cell, "via", x - 0.075, middle(bar) - 0.075, x + 0.075, middle(bar) + 0.075)
+
+    # inverter output and p sources joined in met1 under the row; vdd18 runs on to the middle
+    ends = {"out": (small["iln"]["strips"][1], small["ilp"]["strips"][0]),
+            "vdd18": (small["ilp"]["strips"][1], CENTRE)}
+    for net, (x1, x2) in ends.items():
+        box(cell, "met1", x1 - 0.13, Y_SUPPLY - 0.14, x2 + 0.13 if net == "out" else x2, Y_SUPPLY + 0.14)
+    for x in (small["iln"]["strips"][1], small["ilp"]["strips"][0], small["ilp"]["strips"][1],
+              small["pl2"]["strips"][0]):
+        m1(cell, x, Y_SUPPLY - 0.14, Y_SMALL + 0.1)
+
+    # load gate up to vbp
+    bar = small["pl2"]["bars"]["t"]
+    via1(cell, X_BIAS, middle(bar))
+    via2(cell, X_BIAS, middle(bar))
+    return cell
+
+
 def bpa_cmp():
     cell = layout.create_cell("bpa_cmp")
 
@@ -250,140 +368,79 @@ def bpa_cmp():
     lane(cell, low_lo[2] - 0.5, low_hi[0] + 0.5, middle(low_lo))
     label(cell, "met2", "vhold", 66.0, middle(low_lo) - 0.25, 67.0, middle(low_lo) + 0.25)
 
-    # input pairs, each in its own well on its tail
-    pairs = {}
-    for side, x in (("lo", 38.0), ("hi", 78.0)):
-        device = group(cell, x, Y_PAIR, 10.0, 1.0, PAIR, True)
-        nets = strip_nets(PAIR, f"{side}_t", {"A": f"{side}_dm", "B": f"{side}_dr"})
-        levels = {f"{side}_dm": Y_PAIR + 1.0, f"{side}_dr": Y_PAIR + 3.0, f"{side}_t": Y_PAIR + 6.0}
-        straps(cell, device, nets, levels)
-        left, right = x - 1.2, device["span"][1] + 0.6
-        for centre in device["dummies"] + [left + 0.3, right + 0.3]:
-            box(cell, "via", centre - 0.075, levels[f"{side}_t"] - 0.075, centre + 0.075, levels[f"{side}_t"] + 0.075)
-        for tap_x in (left, right):
-            tap(cell, tap_x, Y_PAIR, tap_x + 0.6, Y_PAIR + 10.0, ntap=True)
-        box(cell, "met2", left + 0.1, Y_PAIR + 6.0 - STRAP / 2, right + 0.5, Y_PAIR + 6.0 + STRAP / 2)
-        box(cell, "nwell", left - 0.5, Y_PAIR - 1.2, right + 1.1, Y_PAIR + 11.2)
-        pairs[side] = device
+    # both pairs with their load mirrors and gain stages, the high side mirrored about CENTRE
+    half = low_side()
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(0, False, 0, 0)))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(2, True, nm(2 * CENTRE), 0)))
+    bar_top = Y_PAIR + 10.0 + 0.35 + 0.185
+    bar_bottom = Y_PAIR - 0.35 - 0.185
 
-    # small devices: load mirrors, gain stages and output inverters' n side
-    small = {}
-    layout_small = {
-        "lo": [("iln", 30.0, 0.5, 0.15, "vss", "clo"), ("nl2", 32.0, 1.0, 1.0, "vss", "lo_o"),
-               ("dl1", 35.0, 2.0, 2.0, "vss", "vss"), ("nlm", 38.22, 2.0, 2.0, "vss", "lo_dm"),
-               ("nlr", 41.44, 2.0, 2.0, "vss", "lo_dr"), ("dl2", 44.66, 2.0, 2.0, "vss", "vss")],
-        "hi": [("dh1", 91.42, 2.0, 2.0, "vss", "vss"), ("nhm", 94.64, 2.0, 2.0, "vss", "hi_dm"),
-               ("nhr", 97.86, 2.0, 2.0, "vss", "hi_dr"), ("dh2", 101.08, 2.0, 2.0, "vss", "vss"),
-               ("nh2", 104.3, 1.0, 1.0, "vss", "hi_o"), ("ihn", 107.3, 0.5, 0.15, "vss", "chi")],
-    }
-    small_levels = {"lo": {"lo_dm": 54.25, "lo_dr": 55.15, "lo_o": 56.05, "vss": 57.85},
-                    "hi": {"hi_dm": 54.25, "hi_dr": 55.15, "hi_o": 56.05, "vss": 57.85}}
-    for side, entries in layout_small.items():
-        for name, x, w, l, left, right in entries:
-            device = island(cell, x, Y_SMALL, w, l, left, right, dummy=name.startswith("d"))
-            drop(cell, device, small_levels[side], name in ("iln", "ihn"))
-            small[name] = device
-    for x1, x2 in ((30.0, 47.38), (91.42, 108.17)):
-        box(cell, "nsdm", x1 - 0.125, Y_SMALL - 0.125, x2 + 0.125, Y_SMALL + 2.125)
-    straps_small = {"lo": {"lo_dm": (38.0, 50.5), "lo_dr": (32.5, 52.5), "lo_o": (29.0, 58.5)},
-                    "hi": {"hi_dm": (87.5, 97.5), "hi_dr": (85.5, 105.5), "hi_o": (83.5, 109.5)}}
-    for side, spans in straps_small.items():
-        for net, (x1, x2) in spans.items():
-            y = small_levels[side][net]
-            box(cell, "met2", x1, y - STRAP / 2, x2, y + STRAP / 2)
-
-    # load mirror diodes and their second gate
-    for diode, copy in (("nlm", "nlr"), ("nhm", "nhr")):
-        first, second = small[diode], small[copy]
-        bar = first["bars"]["t"]
-        drain = first["strips"][1]
-        m1(cell, drain, Y_SMALL + 1.9, middle(bar) + 0.145)
-        box(cell, "met1", bar[0], middle(bar) - 0.145, second["bars"]["t"][2], middle(bar) + 0.145)
-
-    # gain stage gates down to the other drain of the load mirror
-    for name, net in (("nl2", "lo_dr"), ("nh2", "hi_dr")):
-        bar = small[name]["bars"]["t"]
-        x = (bar[0] + bar[2]) / 2
-        side = net[:2]
-        via1(cell, x, middle(bar))
-        via2(cell, x, middle(bar))
-        riser(cell, x, middle(bar), small_levels[side][net])
-        via2(cell, x, small_levels[side][net])
-
-    # vbp mirror islands and the output inverters' p side, in one vdd18 well
-    mirror_levels = {"vdd18": 63.25, "lo_t": 64.15, "hi_t": 65.05, "lo_o": 65.95, "hi_o": 66.85, "nb": 67.75}
+    # vbp mirror islands in one vdd18 well
+    mirror_levels = {"vdd18": Y_MIRROR - 6.25, "lo_t": Y_MIRROR - 5.35, "hi_t": Y_MIRROR - 4.45,
+                     "nb": Y_MIRROR - 1.75}
     pitch = 2.0 + 0.72 + ISLAND_GAP
-    x_mirror = CENTRE - (15 * pitch - ISLAND_GAP) / 2
+    count = len(MIRROR) + 2
+    x_mirror = CENTRE - (count * pitch - ISLAND_GAP) / 2
+    x_end = x_mirror + count * pitch - ISLAND_GAP
     islands = []
     for k, net in enumerate(["vdd18"] + MIRROR + ["vdd18"]):
         device = island(cell, x_mirror + k * pitch, Y_MIRROR, 2.0, 2.0, "vdd18", net, pmos=True,
-                        dummy=k in (0, 14))
+                        dummy=k in (0, count - 1))
         drop(cell, device, mirror_levels, False)
         islands.append(device)
-    box(cell, "psdm", x_mirror - 0.125, Y_MIRROR - 0.125, x_mirror + 15 * pitch - ISLAND_GAP + 0.125,
-        Y_MIRROR + 2.125)
-    first, last = islands[1]["bars"]["t"], islands[13]["bars"]["t"]
+    box(cell, "psdm", x_mirror - 0.125, Y_MIRROR - 0.125, x_end + 0.125, Y_MIRROR + 2.125)
+    first, last = islands[1]["bars"]["t"], islands[-2]["bars"]["t"]
     box(cell, "met1", first[0], middle(first) - 0.145, last[2], middle(first) + 0.145)
     label(cell, "met1", "vbp", CENTRE - 0.5, middle(first) - 0.145, CENTRE + 0.5, middle(first) + 0.145)
-    x1, x2 = x_mirror - 0.2, x_mirror + 15 * pitch - ISLAND_GAP + 0.2
+    x1, x2 = x_mirror - 0.2, x_end + 0.2
+    spans = {"vdd18": (x_mirror - 2.0, x_end + 2.0), "lo_t": (TAIL_X - 0.25, x2), "hi_t": (x1, 2 * CENTRE - TAIL_X + 0.25),
+             "nb": (x1, x2)}
     for net, y in mirror_levels.items():
-        left, right = (29.8, 108.0) if net == "vdd18" else (x1, x2)
-        box(cell, "met2", left, y - STRAP / 2, right, y + STRAP / 2)
+        box(cell, "met2", spans[net][0], y - STRAP / 2, spans[net][1], y + STRAP / 2)
     label(cell, "met2", "vdd18", CENTRE - 0.5, mirror_levels["vdd18"] - STRAP / 2, CENTRE + 0.5,
           mirror_levels["vdd18"] + STRAP / 2)
-    inverters = {}
-    for name, x, net in (("ilp", 30.0, "clo"), ("ihp", 107.3, "chi")):
-        device = island(cell, x, Y_MIRROR, 1.0, 0.15, "vdd18", net, pmos=True)
-        drop(cell, device, mirror_levels, True)
-        inverters[name] = device
+
     # well taps at both ends of the islands, and a strip under them so that no source is far from one
-    for x in (43.7, 95.1):
+    for x in (x_mirror - 1.8, x_end + 1.2):
         tap(cell, x, Y_MIRROR - 1.05, x + 0.6, Y_MIRROR + 2.0, ntap=True)
         m1(cell, x + 0.3, mirror_levels["vdd18"] - PAD / 2, Y_MIRROR - 1.0, 0.4)
         box(cell, "via", x + 0.225, mirror_levels["vdd18"] - 0.075, x + 0.375, mirror_levels["vdd18"] + 0.075)
-    tap_strip(cell, 44.3, Y_MIRROR - 1.05, 95.1, Y_MIRROR - 0.55, ntap=True)
-    box(cell, "nwell", 28.5, Y_MIRROR - 1.6, 110.0, Y_MIRROR + 3.4)
+    tap_strip(cell, x_mirror - 1.2, Y_MIRROR - 1.05, x_end + 1.2, Y_MIRROR - 0.55, ntap=True)
+    box(cell, "nwell", x_mirror - 2.5, Y_MIRROR - 1.6, x_end + 2.5, Y_MIRROR + 3.4)
 
-    # output inverters: a gate riser from lo_o through both bars and a drain riser between the drains
-    for n_name, p_name, out, net, gate_x in (("iln", "ilp", "clo", "lo_o", 29.4), ("ihn", "ihp", "chi", "hi_o", 109.4)):
-        n_side, p_side = small[n_name], inverters[p_name]
-        for device in (n_side, p_side):
-            bar = device["bars"]["t"]
-            box(cell, "met1", min(gate_x, bar[0]) - 0.2, middle(bar) - 0.145, max(gate_x, bar[2]) + 0.2,
-                middle(bar) + 0.145)
-            via1(cell, gate_x, middle(bar))
-            via2(cell, gate_x, middle(bar))
-        level = small_levels[net[:2]][net]
-        via2(cell, gate_x, level)
-        riser(cell, gate_x, level, middle(p_side["bars"]["t"]))
-        drain_x = n_side["strips"][1]
-        for device in (n_side, p_side):
-            y = device["y"] + device["w"] / 2
-            via1(cell, drain_x, y)
-            via2(cell, drain_x, y)
-        riser(cell, drain_x, n_side["y"] + n_side["w"] / 2, p_side["y"] + p_side["w"] / 2)
-        label(cell, "met3", out, drain_x - RISER / 2, 64.0, drain_x + RISER / 2, 65.0)
+    # tails up to the mirror, past the outer end of each pair
+    for net, x in (("lo_t", TAIL_X), ("hi_t", 2 * CENTRE - TAIL_X)):
+        via2(cell, x, PAIR_LEVELS["t"])
+        via2(cell, x, mirror_levels[net])
+        riser(cell, x, PAIR_LEVELS["t"], mirror_levels[net])
+
+    # gain stage well with its tap in the middle, fed from the follower drains' vdd18 riser
+    box(cell, "nwell", *GAIN_WELL)
+    tap(cell, CENTRE - 0.3, Y_SUPPLY - 0.3, CENTRE + 0.3, Y_SUPPLY + 0.3, ntap=True)
+    via1(cell, X_SUPPLY, Y_SUPPLY)
+    via2(cell, X_SUPPLY, Y_SUPPLY)
+
+    # vbp down to the gain stages' loads
+    for x in (X_BIAS, 2 * CENTRE - X_BIAS):
+        via1(cell, x, middle(first))
+        via2(cell, x, middle(first))
+        riser(cell, x, Y_SMALL + 2.0 + 0.35 + 0.185, middle(first))
+
+    # comparator outputs
+    for net, x in (("clo", OUT_X), ("chi", 2 * CENTRE - OUT_X)):
+        label(cell, "met1", net, x - 0.25, Y_SUPPLY - 0.1, x + 0.25, Y_SUPPLY + 0.1)
 
     # risers between the rows
     bar_s = sink["bars"]["t"]
-    bars = {side: pairs[side]["bars"] for side in pairs}
     risers = [
-        ("lo_r", 43.0, [sink_levels["lo_r"], Y_FOLLOWER + 3.0], middle(bars["lo"]["t"])),
-        ("hi_r", 98.0, [sink_levels["hi_r"], Y_FOLLOWER + 3.0], middle(bars["hi"]["t"])),
-        ("lo_b", x_of["lo_b"], [start_y["lo_b"], sink_levels["lo_b"]], middle(bars["lo"]["b"])),
-        ("hi_b", x_of["hi_b"], [start_y["hi_b"], sink_levels["hi_b"]], middle(bars["hi"]["b"])),
+        ("lo_r", 43.0, [sink_levels["lo_r"], Y_FOLLOWER + 3.0], bar_top),
+        ("hi_r", 93.0, [sink_levels["hi_r"], Y_FOLLOWER + 3.0], bar_top),
+        ("lo_b", x_of["lo_b"], [start_y["lo_b"], sink_levels["lo_b"]], bar_bottom),
+        ("hi_b", x_of["hi_b"], [start_y["hi_b"], sink_levels["hi_b"]], bar_bottom),
         ("lo_a", x_of["lo_a"], [start_y["lo_a"], Y_FOLLOWER + 1.0], None),
         ("hi_a", x_of["hi_a"], [start_y["hi_a"], Y_FOLLOWER + 1.0], None),
         ("nb", 66.0, [mirror_levels["nb"]], middle(bar_s)),
-        ("vdd18", 72.0, [Y_FOLLOWER + 6.0, mirror_levels["vdd18"]], None),
-        ("lo_t", 46.0, [Y_PAIR + 6.0, mirror_levels["lo_t"]], None),
-        ("hi_t", 92.0, [Y_PAIR + 6.0, mirror_levels["hi_t"]], None),
-        ("lo_dm", 50.0, [Y_PAIR + 1.0, small_levels["lo"]["lo_dm"]], None),
-        ("lo_dr", 52.0, [Y_PAIR + 3.0, small_levels["lo"]["lo_dr"]], None),
-        ("hi_dm", 88.0, [Y_PAIR + 1.0, small_levels["hi"]["hi_dm"]], None),
-        ("hi_dr", 86.0, [Y_PAIR + 3.0, small_levels["hi"]["hi_dr"]], None),
-        ("lo_o", 58.0, [small_levels["lo"]["lo_o"], mirror_levels["lo_o"]], None),
-        ("hi_o", 84.0, [small_levels["hi"]["hi_o"], mirror_levels["hi_o"]], None),
+        ("vdd18", X_SUPPLY, [Y_FOLLOWER + 6.0, mirror_levels["vdd18"]], None),
     ]
     for net, x, levels, bar_y in risers:
         for y in levels:
@@ -419,18 +476,21 @@ def bpa_cmp():
     vss_s = sink_levels["vss"]
     box(cell, "met2", x_sink + sink["length"] - 0.2, vss_s - STRAP / 2, x2 - 0.1, vss_s + STRAP / 2)
     via1(cell, x2 - RING_WIDTH / 2, vss_s)
-    y = small_levels["lo"]["vss"]
-    box(cell, "met2", x1 + 0.1, y - STRAP / 2, 47.5, y + STRAP / 2)
-    box(cell, "met2", 91.2, y - STRAP / 2, x2 - 0.1, y + STRAP / 2)
-    via1(cell, x1 + RING_WIDTH / 2, y)
-    via1(cell, x2 - RING_WIDTH / 2, y)
+    box(cell, "met2", x1 + 0.1, Y_VSS - STRAP / 2, SMALL[0][1], Y_VSS + STRAP / 2)
+    box(cell, "met2", 2 * CENTRE - SMALL[0][1], Y_VSS - STRAP / 2, x2 - 0.1, Y_VSS + STRAP / 2)
+    via1(cell, x1 + RING_WIDTH / 2, Y_VSS)
+    via1(cell, x2 - RING_WIDTH / 2, Y_VSS)
     for i in (0, ACTIVE + 1):
         box(cell, "met1", i * RES_PITCH, y1 + 0.5, i * RES_PITCH + RES_W, -2.16)
 
     # substrate strips across the block under the sinks, the followers and the small devices
-    for y in (Y_SINK - 1.6, Y_FOLLOWER - 1.8, Y_SMALL - 1.05):
+    for y in (Y_SINK - 1.6, Y_FOLLOWER - 1.8):
         tap_strip(cell, x1 + RING_WIDTH, y, x2 - RING_WIDTH, y + 0.5)
+    y = Y_SMALL - 1.05
+    tap_strip(cell, x1 + RING_WIDTH, y, GAIN_WELL[0] - 0.5, y + 0.5)
+    tap_strip(cell, GAIN_WELL[2] + 0.5, y, x2 - RING_WIDTH, y + 0.5)
     label(cell, "met1", "vss", x1 + 0.1, 30.0, x1 + RING_WIDTH - 0.1, 31.0)
+    cell.flatten(True)
     return cell
 
 
