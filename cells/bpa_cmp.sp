@@ -28,8 +28,11 @@ XRTLO5 lo_s4 lo_s5 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 XRTLO6 lo_s5 lo_s6 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 XRTLO7 lo_s6 lo_s7 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 XRTLO8 lo_s7 lo_b vss sky130_fd_pr__res_high_po w=1.41 l=9.33
-* 1 pF across the threshold resistor passes steps straight to the pair gate
-XCTLO lo_a lo_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF across the threshold resistor passes steps straight to the pair gate.
+* Its top plate is on lo_b and its met3 bottom plate on lo_a, because the bottom
+* plate's capacitance to the substrate would slow the pair gate, and the
+* follower's source drives it without effect on the decision. The same holds for XCTHI.
+XCTLO lo_b lo_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSLM lo_b nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5
 XSLR lo_r nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5
 
@@ -108,7 +111,7 @@ XRTHI45 hi_s44 hi_s45 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 XRTHI46 hi_s45 hi_s46 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 XRTHI47 hi_s46 hi_s47 vss sky130_fd_pr__res_high_po w=1.41 l=9.33
 XRTHI48 hi_s47 hi_b vss sky130_fd_pr__res_high_po w=1.41 l=9.33
-XCTHI hi_a hi_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCTHI hi_b hi_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSHM hi_b nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5
 XSHR hi_r nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5
 

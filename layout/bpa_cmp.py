@@ -110,12 +110,13 @@ def strip_nets(pattern, shared, nets):
     return strips
 
 
-def group(cell, x, y, w, l, pattern, pmos, spans=None):
+def group(cell, x, y, w, l, pattern, pmos, spans=None, contacts=None):
     """A row of fingers, A on the lower bar and B on the upper one, between two dummy islands."""
     dummy = l + 0.72
     left = mos(cell, x, y, w, l, ["d"], pmos=pmos, marks=False)
     sides = ["b" if f == "A" else "t" for f in pattern]
-    device = mos(cell, x + dummy + DUMMY_GAP, y, w, l, sides, pmos=pmos, marks=False, spans=spans)
+    device = mos(cell, x + dummy + DUMMY_GAP, y, w, l, sides, pmos=pmos, marks=False, spans=spans,
+                 contacts=contacts)
     right_x = x + dummy + DUMMY_GAP + device["length"] + DUMMY_GAP
     right = mos(cell, right_x, y, w, l, ["d"], pmos=pmos, marks=False)
     end = right_x + dummy
@@ -231,9 +232,21 @@ def low_side():
     cell = layout.create_cell("bpa_cmp_low")
 
     # input pair in its own well on its tail
+    # Drain strips are contacted over 1.2 um at their strap only. Their li would otherwise run
+    # beside the gates over the whole finger and add to the drains' gate coupling, which the
+    # models already hold once. Each strip carries about 3 uA, so the diffusion beyond the
+    # contacts (at most 4.5 kohm) drops under 10 mV.
     nets = strip_nets(PAIR, "t", {"A": "dm", "B": "dr"})
-    device = group(cell, X_PAIR, Y_PAIR, 10.0, 1.0, PAIR, True,
-                   spans=lambda i: (PAIR_LEVELS[nets[i]] - 0.35, PAIR_LEVELS[nets[i]] + 0.35))
+
+    def band(index, half):
+        level = PAIR_LEVELS[nets[index]]
+        return level - half, level + half
+
+    def contacts(index):
+        return (Y_PAIR, Y_PAIR + 10.0) if nets[index] == "t" else band(index, 0.6)
+
+    device = group(cell, X_PAIR, Y_PAIR, 10.0, 1.0, PAIR, True, spans=lambda i: band(i, 0.35),
+                   contacts=contacts)
     strips = device["strips"]
     left, right = X_PAIR - 1.2, device["span"][1] + 0.6
     for net, y in PAIR_LEVELS.items():
@@ -453,19 +466,20 @@ def bpa_cmp():
             ends.append(bar_y)
         riser(cell, x, min(ends), max(ends))
 
-    # threshold capacitors beside the rows: top plate on the follower side, bottom plate by a tab
+    # threshold capacitors beside the rows: top plate on the pair's gate, bottom plate by a tab
+    # on the follower's source, which drives the plate's substrate capacitance
     for side, x, top_x, tab_x in (("lo", 3.0, 25.0, 28.0), ("hi", 114.0, 114.0, 111.0)):
         cap_mim_m3_1(cell, x, 27.0, 22.0, 22.0)
         plate = (x - 0.5, x + 22.5)
         tab = (plate[1], tab_x + 0.9) if side == "lo" else (tab_x - 0.9, plate[0])
         box(cell, "met3", tab[0], 32.2, tab[1], 33.8)
         via3(cell, tab_x, 33.0)
-        via3(cell, x_of[f"{side}_a"], 30.5)
-        via3(cell, x_of[f"{side}_b"], 33.0)
-        box(cell, "met4", min(x_of[f"{side}_a"], top_x), 29.7, max(x_of[f"{side}_a"], top_x), 31.3)
-        box(cell, "met4", min(x_of[f"{side}_b"], tab_x), 32.2, max(x_of[f"{side}_b"], tab_x), 33.8)
-    riser(cell, x_of["lo_a"], Y_FOLLOWER + 1.0, 30.5)
-    riser(cell, x_of["hi_a"], Y_FOLLOWER + 1.0, 30.5)
+        via3(cell, x_of[f"{side}_b"], 30.5)
+        via3(cell, x_of[f"{side}_a"], 33.0)
+        box(cell, "met4", min(x_of[f"{side}_b"], top_x), 29.7, max(x_of[f"{side}_b"], top_x), 31.3)
+        box(cell, "met4", min(x_of[f"{side}_a"], tab_x), 32.2, max(x_of[f"{side}_a"], tab_x), 33.8)
+    riser(cell, x_of["lo_a"], Y_FOLLOWER + 1.0, 33.0)
+    riser(cell, x_of["hi_a"], Y_FOLLOWER + 1.0, 33.0)
 
     # vbn is not used inside; its pin sits alone
     box(cell, "met3", 5.0, 60.0, 7.0, 62.0)

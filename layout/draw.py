@@ -183,13 +183,14 @@ def rate_strips(cell, name, device, span, strap, current, share):
 # transistors
 
 def mos(cell, x, y, w, l, sides, thick=False, pmos=False, sd=0.36, gap=0.35, bar=0.37, marks=True, shared="",
-        spans=None, strip=0.26):
+        spans=None, strip=0.26, contacts=None):
     """A row of vertical fingers, with diffusion from (x, y) and width w.
 
     sides gives each finger's gate connection: "b" to the bar below, "t" to the bar
     above, "bt" to both, and "d" for a dummy whose gate goes to the outer diffusion.
     Every source and drain strip gets licon and li over the whole width, and mcon and met1
-    too, unless spans(i) gives strip i its own (y1, y2) for them.
+    too, unless spans(i) gives strip i its own (y1, y2) for mcon and met1, or contacts(i) its
+    own (y1, y2) for licon and li.
     """
     nf = len(sides)
     pitch = l + sd
@@ -201,8 +202,9 @@ def mos(cell, x, y, w, l, sides, thick=False, pmos=False, sd=0.36, gap=0.35, bar
     for i in range(nf + 1):
         centre = x + i * pitch + sd / 2
         strips.append(centre)
-        cuts(cell, "licon", centre - 0.085, y + 0.1, centre + 0.085, y + w - 0.1)
-        box(cell, "li", centre - 0.085, y + 0.02, centre + 0.085, y + w - 0.02)
+        low, high = contacts(i) if contacts else (y, y + w)
+        cuts(cell, "licon", centre - 0.085, low + 0.1, centre + 0.085, high - 0.1)
+        box(cell, "li", centre - 0.085, low + 0.02, centre + 0.085, high - 0.02)
         low, high = spans(i) if spans else (y, y + w)
         cuts(cell, "mcon", centre - 0.085, low + 0.08, centre + 0.085, high - 0.08)
         box(cell, "met1", centre - strip / 2, low, centre + strip / 2, high)
