@@ -1,11 +1,14 @@
 * cmp: bpa_cmp on follower hold nodes, slow ramps and overdrive steps
 
 * supplies
+* The vbn current source hangs from VDDPA, so that the deck takes every corner's vdd. An
+* ideal source passes the same 10 uA from either rail, so bpa_cmp sees vdd18 alone.
+VDDA vddpa 0 {vdd}
 VDDB vdd18 0 {vdd18}
 VDDC vdd18c 0 {vdd18}
 
 * bias lines as bpa_bias makes them
-IBN vdd18 vbn 10u
+IBN vddpa vbn 10u
 RBN vdd18 vbn 10meg
 XNBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBP vbp 0 10u
