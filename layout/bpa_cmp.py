@@ -6,8 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 from draw import (  # noqa: E402
-    RING_WIDTH, box, cap_mim_m3_1, cuts, label, layout, mos, nm, res_high_po, snap, strap, tap,
-    tap_ring, write,
+    RING_WIDTH, box, cap_mim_m3_1, cuts, label, layout, mos, nm, res_high_po, strap, tap, tap_ring,
+    write,
 )
 
 # centre line of the block; the lo side sits left of it and the hi side right of it
@@ -222,13 +222,7 @@ def resistors(cell):
 
 
 def low_side():
-    """Pair, load mirror and gain stage of the low comparator, in a cell of its own for mirroring.
-
-    The mirror nodes and the gain stage's output are the slow nodes of the comparator, so they
-    are kept short: the pair's strips carry met1 only where they meet their strap, the load
-    mirror and the gain stage sit right above the pair's drain straps, and the output runs
-    one short lane to its load and the inverter.
-    """
+    """Pair, load mirror and gain stage of the low comparator; the high side is its mirror image."""
     cell = layout.create_cell("bpa_cmp_low")
 
     # input pair in its own well on its tail
@@ -406,8 +400,8 @@ def bpa_cmp():
     box(cell, "met1", first[0], middle(first) - 0.145, last[2], middle(first) + 0.145)
     label(cell, "met1", "vbp", CENTRE - 0.5, middle(first) - 0.145, CENTRE + 0.5, middle(first) + 0.145)
     x1, x2 = x_mirror - 0.2, x_end + 0.2
-    spans = {"vdd18": (x_mirror - 2.0, x_end + 2.0), "lo_t": (TAIL_X - 0.25, x2), "hi_t": (x1, 2 * CENTRE - TAIL_X + 0.25),
-             "nb": (x1, x2)}
+    spans = {"vdd18": (x_mirror - 2.0, x_end + 2.0), "lo_t": (TAIL_X - 0.25, x2),
+             "hi_t": (x1, 2 * CENTRE - TAIL_X + 0.25), "nb": (x1, x2)}
     for net, y in mirror_levels.items():
         box(cell, "met2", spans[net][0], y - STRAP / 2, spans[net][1], y + STRAP / 2)
     label(cell, "met2", "vdd18", CENTRE - 0.5, mirror_levels["vdd18"] - STRAP / 2, CENTRE + 0.5,
