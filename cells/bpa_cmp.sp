@@ -37,7 +37,7 @@ XSLM lo_b nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25
 XSLR lo_r nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=3.48 as=4.35 pd=25.2 ps=31.5
 
 * low comparator pair
-* 25 uA tail from two and a half vbp units, for the 50 ns decision at ss_hot
+* 25 uA tail from two and a half vbp units, for a decision in about 50 ns at ss_hot
 XTL1 lo_t vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTL2 lo_t vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTL3 lo_t vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

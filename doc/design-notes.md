@@ -224,11 +224,20 @@ there from 8.44 to 8.81%, before the gate-feed resistors.
   tt the error against the fixed law rose from 0.11 to 0.25 dB on the schematic detector and to
   0.38 dB on the extracted one (detector bench without mismatch, at 6bd9f95 and 7b76f04).
 - **The drawn comparator decided 1.5 times slower.** Its trip points matched the schematic's
-  within 1% at every corner, but the low comparator took 56.5/65.9 ns (rise/fall) at tt against
-  38.3/43.1 ns, and hysteresis rose from 2.2 to 3.8% (cmp bench without mismatch, extracted
-  bpa_cmp at 4c7b4aa). End dummies shorted to their neighbour strips first put about 80 fF on
-  the mirror nodes and tails (71 ns); on their own diffusion that went. The rest is wiring on
-  lo_b, about 105 fF against 66 fF on lo_r.
+  within 1% at every corner, but at tt the low and high comparators took 56.5 and 65.9 ns
+  against 38.3 and 43.1 ns, and the low hysteresis rose from 2.2 to 3.8% (cmp bench without
+  mismatch, extracted bpa_cmp at 4c7b4aa). End dummies shorted to their neighbour strips had
+  first put about 80 fF on the mirror nodes and tails (71 ns). Runs with one net's wiring
+  capacitance removed at a time showed that the pair's mirror output (lo_dr, 21 fF, 11 ns) and
+  the gain stage's output (lo_o, 19 fF, 6 ns) cost most, and the threshold side lo_b little.
+  The redraw puts the load mirror and gain stage right above the pair's drain straps, contacts
+  the pair's drains only at their straps (which cut the lo_dr to lo_r coupling from 3.2 to
+  1.2 fF), draws the high side as the mirror image of the low side, and turns each threshold
+  capacitor over so that its met3 plate sits on the follower's source. At tt the delays are now
+  45.0 and 52.5 ns and the hysteresis 2.6 and 0.58%; at ss_hot 50.4 and 59.0 ns against the
+  schematic's 42.8 and 48.6 ns (cmp bench at 984b17c). With no wiring at all the bound is 38.9
+  and 43.7 ns. No row judges the delay, and the self-test at tt passed with the slower first
+  drawing.
 
 ## Sequencer and co-simulation
 
