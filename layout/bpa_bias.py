@@ -7,15 +7,26 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (  # noqa: E402
-    HEAD, box, cap_mim_m3_1, cuts, fingers, label, layout, mos, nm, res_high_po, snap, strap, tap,
-    write,
+    HEAD, RING_WIDTH, box, cap_mim_m3_1, cuts, label, layout, mos, nm, res_high_po, snap, strap, tap,
+    tap_ring, write,
 )
 
+
+
+# wiring
+# Each row's strips drop in met1 to met2 tracks in the channel below it, and its gates rise to
+# tracks in the channel above it. Risers in met3 join a net's tracks in different channels.
 
 PORTS = "iref en mode b3 b2 b1 b0 vga vgb vgd vcas vcasd ibdrv vbn vbp vddpa vdd18 vss".split()
 SUPPLIES = ("vss", "vdd18", "vddpa")
 TRACK, SUPPLY_TRACK, TRACK_SPACE = 0.34, 0.8, 0.4
-BUS, SUPPLY_BUS = 0.4, 2.0
+CHANNEL_EDGE = 1.0
+RISER = 0.4
+
+# left edge, facing bpa_out: the pins, then the supply spines, then the rows from x = 0
+X_PIN = -9.0
+PIN_LENGTH = 1.0
+SPINES = {"vdd18": (-6.0, -4.0), "vddpa": (-3.0, -1.0)}
 
 
 def alternate(first, second, fingers):
@@ -254,23 +265,16 @@ def draw_row(name, entries):
     return row, terminals
 
 
-def bias_rows():
-    """Device rows from the bottom up."""
-    rows = []
 
-    # reference and sinks, then the PTAT pair, common centroid
-    sinks = ["vss", "cas_gate", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c", "vss", "pb18_cas",
-             "pb18_cas"]
+# rows, from the bottom up
+
+def ptat_row():
+    # PTAT pair, common centroid
     ptat_b = ["pt_s", "ppt", "pt_s"]
     ptat_a = ["vss", "pt_a", "vss"]
-    rows.append([
+    return [
         substrate_tap(gap=0.0),
-        fet("nfet", 4, 4, ["vss", "vss", "sink_ppa_c", "vss", "npt", "vss"], "npt",
-            sides=["d", "t", "t", "t", "t"], gap=1.2),
-        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 9 + ["d"])),
-        fet("nfet", 4.2, 4, ["vss", "vss", "pb18", "vss", "vss"], "iref", sides=["d", "t", "t", "d"],
-            gap=1.0),
-        fet("nfet", 10, 2, ["pt_s"] + ptat_b, "pt_a", sides=["d", "t", "t"], gap=2.0),
+        fet("nfet", 10, 2, ["pt_s"] + ptat_b, "pt_a", sides=["d", "t", "t"], gap=1.2),
         abut(fet("nfet", 10, 2, ptat_b, "pt_a")),
         fet("nfet", 10, 2, ptat_a, "pt_a"),
         fet("nfet", 10, 2, ptat_b, "pt_a"),
@@ -281,10 +285,27 @@ def bias_rows():
         fet("nfet", 10, 2, ptat_b, "pt_a"),
         abut(fet("nfet", 10, 2, ptat_b + ["pt_s"], "pt_a", sides=["t", "t", "d"])),
         substrate_tap(),
-    ])
+    ]
 
+
+def sink_row():
+    # reference and sinks
+    sinks = ["vss", "cas_gate", "vss", "iref", "vss", "vbp", "vss", "sink_casd_c", "vss", "pb18_cas",
+             "pb18_cas"]
+    return [
+        substrate_tap(gap=0.0),
+        fet("nfet", 4, 4, ["vss", "vss", "sink_ppa_c", "vss", "npt", "vss"], "npt",
+            sides=["d", "t", "t", "t", "t"], gap=1.2),
+        abut(fet("nfet", 4, 4, sinks, "iref", sides=["t"] * 9 + ["d"])),
+        fet("nfet", 4.2, 4, ["vss", "vss", "pb18", "vss", "vss"], "iref", sides=["d", "t", "t", "d"],
+            gap=1.0),
+        substrate_tap(),
+    ]
+
+
+def pulldown_row():
     # replicas, pull-downs and the vgd and cascode stacks
-    rows.append([
+    return [
         substrate_tap(gap=0.0),
         fet("nfet", 2, 2, ["vss", "vbn"], "vbn", gap=1.2),
         fet("nfet", 1, 0.15, ["vss", "vga"], "en_n"),
@@ -295,9 +316,10 @@ def bias_rows():
         fet("nfet", 5, 0.15, alternate("vss", "cas_low", 16), "cas_low"),
         fet("nfet", 5, 0.15, alternate("vss", "casd_low", 4), "casd_low"),
         substrate_tap(),
-    ])
+    ]
 
-    # decode, n side
+
+def decode_n_row():
     logic = [substrate_tap(gap=0.0)]
     logic.append(fet("nfet", 1, 0.15, ["vss", "en_n"], "en", gap=1.2))
     logic.append(fet("nfet", 1, 0.15, ["vss", "mode_n"], "mode"))
@@ -312,9 +334,10 @@ def bias_rows():
     logic.append(fet("nfet", 1, 0.15, ["vss", "gb_off"], "full"))
     logic.append(fet("nfet", 1, 0.15, ["gb_off", "vss"], "dly"))
     logic.append(substrate_tap())
-    rows.append(logic)
+    return logic
 
-    # decode, p side
+
+def decode_p_row():
     logic = [well_tap("vdd18", gap=0.0)]
     for out, gate in (("en_n", "en"), ("mode_n", "mode"), ("full", "full_n"), ("dly_n", "dly_rc"),
                       ("dly", "dly_n")):
@@ -328,9 +351,10 @@ def bias_rows():
     logic.append(fet("pfet", 4, 0.15, ["vdd18", "nor_gb_s"], "full", well="vdd18"))
     logic.append(fet("pfet", 4, 0.15, ["nor_gb_s", "gb_off"], "dly", well="vdd18"))
     logic.append(well_tap("vdd18"))
-    rows.append(logic)
+    return logic
 
-    # leg switches
+
+def switch_row():
     switches = [well_tap("vdd18", gap=0.0)]
     for w, fingers, source, drain, gate in (
             (2, 1, "p18_switch", "pb18", "vss"), (2, 1, "ppt_switch", "ppt", "vss"),
@@ -341,9 +365,11 @@ def bias_rows():
             (6, 1, "sw_drv_bo", "ibdrv", "bod_n")):
         switches.append(fet("pfet", w, 0.15, alternate(source, drain, fingers), gate, well="vdd18"))
     switches.append(well_tap("vdd18"))
-    rows.append(switches)
+    return switches
 
-    # leg cascodes, 4 um fingers
+
+def cascode_row():
+    # 4 um fingers
     cascodes = [well_tap("vdd18", gap=0.0)]
     for fingers, source, drain in (
             (1, "p18_drain", "p18_switch"), (1, "ppt_drain", "ppt_switch"), (1, "vbn_drain", "vbn"),
@@ -354,8 +380,10 @@ def bias_rows():
         cascodes.append(fet("pfet", 4, 0.15, alternate(source, drain, fingers), "pb18_cas",
                             well="vdd18"))
     cascodes.append(well_tap("vdd18"))
-    rows.append(cascodes)
+    return cascodes
 
+
+def mirror_row():
     # class-A DAC round the reference
     # Every unit is two fingers on one drain strip, mirrored about the middle. The
     # reference is one more finger in the same diffusion, beside the bit0 unit, and a
@@ -380,10 +408,12 @@ def bias_rows():
         mirror.append(fet("pfet", w, 0.5, alternate("vdd18", drain, fingers), gate, well="vdd18"))
     mirror.append(fet("pfet", 4, 2, ["vdd18", "vbp"], "vbp", well="vdd18"))
     mirror.append(well_tap("vdd18"))
-    rows.append(mirror)
+    return mirror
 
+
+def thick_row():
     # thick cascodes, and the class-A replica beside its own
-    rows.append([
+    return [
         substrate_tap(thick=True, gap=0.0),
         fet("nfet_hv", 4, 0.5, ["sink_ppa_c", "pbpa"], "vdd18", gap=1.5),
         fet("nfet_hv", 4, 0.5, ["sink_casd_c", "casd_gate"], "vdd18"),
@@ -392,8 +422,10 @@ def bias_rows():
         fet("nfet_hv", 10, 0.5, alternate("vga", "rep_x", 5), "vcas_rep"),
         ma_slice(),
         substrate_tap(),
-    ])
+    ]
 
+
+def vddpa_row():
     # VDDPA mirror, then the shift and follower devices each in their own well
     row = [well_tap("vddpa", thick=True, gap=0.0)]
     row.append(fet("pfet_hv", 10, 1, alternate("vddpa", "vcas", 9), "pbpa", well="vddpa"))
@@ -405,10 +437,12 @@ def bias_rows():
         row.append(fet("pfet_hv", 10, 1, [top, gate, top], gate, well=top))
         row.append(well_tap(out, thick=True, gap=4.0))
         row.append(fet("pfet_hv", 10, 1, alternate(out, "vss", 18), gate, well=out))
-    rows.append(row)
+    return row
 
-    # poly resistors, long ones in series segments
-    rows.append([
+
+def resistor_row():
+    # long ones in series segments
+    return [
         resistor(0.35, 720, 12, ("vddpa", "vcas_rep"), gap=0.0),
         resistor(0.35, 20, 1, ("vcas_rep", "vcas")),
         resistor(0.69, 80, 2, ("pcas_top", "pb18_cas")),
@@ -418,116 +452,184 @@ def bias_rows():
         resistor(0.69, 90, 2, ("cas_mid", "cas_low")),
         resistor(0.69, 109, 2, ("casd_mid", "casd_low")),
         resistor(0.69, 9.8, 1, ("pt_s", "vss")),
-    ])
+    ]
 
+
+def cap_row():
     # decoupling on one vss plate
-    rows.append([capacitor(11, "dly_rc", gap=0.0), capacitor(22, "vga"), capacitor(22, "vgb"),
-                 capacitor(32, "vgd")])
-    return rows
+    return [capacitor(11, "dly_rc", gap=0.0), capacitor(22, "vga"), capacitor(22, "vgb"),
+            capacitor(32, "vgd")]
 
 
-def channel_height(nets):
-    widths = [SUPPLY_TRACK if net in SUPPLIES else TRACK for net in nets]
-    return max(2.0, 2.0 + sum(widths) + TRACK_SPACE * max(0, len(widths) - 1))
+ROWS = [("ptat", ptat_row), ("sinks", sink_row), ("pulldowns", pulldown_row), ("decode_n", decode_n_row),
+        ("decode_p", decode_p_row), ("switches", switch_row), ("cascodes", cascode_row),
+        ("mirror", mirror_row), ("thick", thick_row), ("vddpa", vddpa_row),
+        ("resistors", resistor_row), ("caps", cap_row)]
+
+
+# tracks of the channel below each row, from the bottom up
+CHANNELS = {
+    "ptat": ("ppt", "pt_a", "pt_s", "vss"),
+    "sinks": ("pt_a", "cas_gate", "iref", "npt", "pb18", "pb18_cas", "sink_casd_c", "sink_ppa_c",
+              "vbp", "vss"),
+    "pulldowns": ("iref", "cas_low", "casd_low", "ibdrv", "vbn", "vga", "vgb", "vgd", "vss"),
+    "decode_n": ("gd_g", "en_n", "gb_off", "bit0_n", "bit1_n", "bit2_n", "bit3_n", "bo_n", "bod_n",
+                 "bod_s", "dly", "dly_n", "fd_n", "fd_s", "full", "full_n", "mode_n", "nand_bit0_s",
+                 "nand_bit1_s", "nand_bit2_s", "nand_bit3_s", "nand_bo_s", "nand_full_s", "vss"),
+    "decode_p": ("b0", "b1", "b2", "b3", "dly_rc", "en", "mode", "dly", "dly_n", "fd_n", "full",
+                 "mode_n", "full_n", "bit0_n", "bit1_n", "bit2_n", "bit3_n", "bo_n", "bod_n",
+                 "en_n", "gb_off", "nor_gb_s", "vdd18"),
+    "switches": ("b0", "b1", "b2", "b3", "dly", "dly_n", "dly_rc", "en", "fd_n", "full", "full_n",
+                 "mode", "mode_n", "ibdrv", "p18_switch", "pb18", "ppt", "ppt_switch", "sw_base",
+                 "sw_bit0", "sw_bit1", "sw_bit2", "sw_bit3", "sw_bo", "sw_drv_bo", "sw_drv_full",
+                 "sw_gb", "vga", "vgb", "vdd18"),
+    "cascodes": ("vss", "bit0_n", "bit1_n", "bit2_n", "bit3_n", "bo_n", "bod_n", "fd_n", "full_n",
+                 "gb_off", "dac_base", "dac_bit0", "dac_bit1", "dac_bit2", "dac_bit3", "dac_bo",
+                 "drv_bo", "drv_full", "gb_leg", "npt", "npt_drain", "p18_drain", "p18_switch",
+                 "ppt_drain", "ppt_switch", "pt_a", "pt_drain", "sw_base", "sw_bit0", "sw_bit1",
+                 "sw_bit2", "sw_bit3", "sw_bo", "sw_drv_bo", "sw_drv_full", "sw_gb", "vbn",
+                 "vbn_drain", "vdd18"),
+    "mirror": ("pb18_cas", "dac_base", "dac_bit0", "dac_bit1", "dac_bit2", "dac_bit3", "dac_bo",
+               "drv_bo", "drv_full", "gb_leg", "npt_drain", "p18_drain", "pcas_top", "ppt_drain",
+               "pt_drain", "vbn_drain", "vbp", "vgd", "vdd18"),
+    "thick": ("pb18", "ppt", "cas_mid", "cas_top", "casd_gate", "casd_mid", "casd_top", "pbpa",
+              "rep_x", "sink_casd_c", "sink_ppa_c", "vga", "vss"),
+    "vddpa": ("vdd18", "vcas_rep", "vga", "cas_gate", "cas_top", "casd_gate", "casd_top", "pbpa",
+              "vcas", "vcasd", "vddpa", "vss"),
+    "resistors": ("cas_gate", "casd_gate", "pbpa", "cas_low", "cas_mid", "casd_low", "casd_mid",
+                  "dly_rc", "full", "gd_g", "pb18_cas", "pcas_top", "pt_s", "vcas_rep", "vgd",
+                  "vddpa", "vss"),
+    "caps": ("vcas", "vss", "dly_rc", "vga", "vgb", "vgd"),
+}
+
+# the track of each port that runs out to its pin
+PINS = {
+    "iref": "sinks", "en": "switches", "mode": "switches", "b3": "decode_p", "b2": "decode_p",
+    "b1": "decode_p", "b0": "decode_p", "vga": "switches", "vgb": "pulldowns", "vgd": "resistors",
+    "vcas": "vddpa", "vcasd": "vddpa", "ibdrv": "pulldowns", "vbn": "pulldowns", "vbp": "sinks",
+}
+
+# one met3 riser for each net with tracks in several channels, at x in um
+RISERS = {
+    # reference, PTAT and mirror legs
+    "iref": 77.45, "pb18": 46.7, "pb18_cas": 19.6, "pcas_top": 43.25, "ppt": 37.15, "pt_a": 17.2,
+    "pt_s": 38.15, "npt": 18.9, "vbp": 73.2, "vbn": 5.1, "p18_drain": 20.5, "p18_switch": 1.95,
+    "ppt_drain": 58.0, "ppt_switch": 3.55, "vbn_drain": 44.5, "pt_drain": 45.25, "npt_drain": 59.9,
+    # decode
+    "en": 9.3, "mode": 6.9, "b0": 15.8, "b1": 25.85, "b2": 29.95, "b3": 33.1, "en_n": 2.45,
+    "mode_n": 10.0, "full": 22.15, "full_n": 5.8, "bit0_n": 11.4, "bit1_n": 14.8, "bit2_n": 17.9,
+    "bit3_n": 20.8, "bo_n": 14.1, "fd_n": 24.35, "bod_n": 23.65, "dly_rc": 22.95, "dly": 33.9,
+    "dly_n": 32.3, "gb_off": 35.45,
+    # DAC and driver legs
+    "dac_base": 12.0, "dac_bit0": 17.9, "dac_bit1": 15.1, "dac_bit2": 21.4, "dac_bit3": 27.35,
+    "dac_bo": 38.85, "gb_leg": 42.6, "drv_full": 48.75, "drv_bo": 52.5, "sw_base": 9.8,
+    "sw_bit0": 12.7, "sw_bit1": 15.8, "sw_bit2": 16.5, "sw_bit3": 25.3, "sw_bo": 34.5,
+    "sw_gb": 36.4, "sw_drv_full": 43.75, "sw_drv_bo": 49.9,
+    # outputs and their replicas
+    "vga": 13.4, "vgb": 26.55, "vgd": 46.0, "gd_g": 28.05, "ibdrv": 16.5, "vcas_rep": 15.0,
+    # cascode stacks
+    "pbpa": 21.4, "sink_ppa_c": 10.7, "sink_casd_c": 54.3, "cas_gate": 41.9, "cas_top": 16.1,
+    "cas_mid": 31.4, "cas_low": 48.05, "vcas": 16.4, "casd_gate": 80.4, "casd_top": 18.85,
+    "casd_mid": 34.75, "casd_low": 57.25,
+}
+
+
+def track_width(net):
+    return SUPPLY_TRACK if net in SUPPLIES else TRACK
+
+
+def place_rows(cell):
+    """Stack the rows, each above its channel; list the tracks and the terminals in place."""
+    tracks, terminals = {}, []
+    names = [name for name, _ in ROWS]
+    floor = 0.0
+    for index, (name, entries) in enumerate(ROWS):
+        row, row_terminals = draw_row(f"bias_{name}", entries())
+
+        # tracks of the channel below, from the bottom up
+        y = floor + CHANNEL_EDGE
+        for net in CHANNELS[name]:
+            width = track_width(net)
+            tracks[(name, net)] = y + width / 2
+            y += width + TRACK_SPACE
+        offset = snap(max(y - TRACK_SPACE, floor + CHANNEL_EDGE) + CHANNEL_EDGE - row.dbbox().bottom)
+        cell.insert(db.CellInstArray(row.cell_index(), db.Trans(0, nm(offset))))
+
+        # strips drop to this channel, gates rise to the next one
+        above = names[index + 1] if index + 1 < len(names) else None
+        for net, side, x, y, metal in row_terminals:
+            channel = name if side == "sd" else above
+            terminals.append((channel, net, side, x, y + offset, metal))
+        floor = offset + row.dbbox().top
+    return tracks, terminals
 
 
 def bpa_bias():
     cell = layout.create_cell("bpa_bias")
+    tracks, terminals = place_rows(cell)
 
-    # rows at y = 0, each in a cell of its own
-    drawn = []
-    for index, entries in enumerate(bias_rows()):
-        row, terminals = draw_row(f"bias_row{index}", entries)
-        drawn.append((row, terminals))
+    # check that a riser, a spine or the ring joins every net with tracks in several channels
+    channels = {}
+    for channel, net in tracks:
+        channels.setdefault(net, []).append(channel)
+    for net, names in channels.items():
+        if len(names) > 1 and net not in RISERS and net not in SPINES and net != "vss":
+            raise ValueError(f"{net} has tracks below {', '.join(names)} and no riser")
 
-    # nets that need a wire: ports, and nets with two or more terminals
-    places, channels = {}, {}
-    for index, (_, terminals) in enumerate(drawn):
-        for net, side, x, _, _ in terminals:
-            places.setdefault(net, set()).add((side, index, round(x, 3)))
-            channels.setdefault(net, set()).add((side, index))
-    wired = {net for net in places if net in PORTS or len(places[net]) > 1}
-    bussed = sorted(net for net in wired if net in PORTS or len(channels[net]) > 1)
-
-    # tracks of each channel, supplies next to the devices
-    def tracks(side, index):
-        nets = sorted({t[0] for t in drawn[index][1] if t[1] == side and t[0] in wired},
-                      key=lambda net: (net not in SUPPLIES, net))
-        return nets
-
-    # stack rows and channels upwards
-    track_y = {}
-    level = 0.0
-    for index, (row, terminals) in enumerate(drawn):
-        below = tracks("sd", index)
-        height = channel_height(below)
-        bounds = row.bbox()
-        offset = level + height - bounds.bottom / 1000
-        y = offset + bounds.bottom / 1000 - 1.0
-        for net in below:
-            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
-            track_y[("sd", index, net)] = (y - width / 2, width)
-            y -= width + TRACK_SPACE
-        cell.insert(db.CellInstArray(row.cell_index(), db.Trans(0, nm(snap(offset)))))
-        top = offset + bounds.top / 1000
-        above = tracks("gate", index)
-        y = top + 1.0
-        for net in above:
-            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
-            track_y[("gate", index, net)] = (y + width / 2, width)
-            y += width + TRACK_SPACE
-        drawn[index] = (row, terminals, offset)
-        level = top + channel_height(above)
-
-    # bus lines left of the rows, one per net
-    bus_x = {}
-    x = -2.0
-    for net in bussed:
-        width = SUPPLY_BUS if net in SUPPLIES else BUS
-        bus_x[net] = (x - width, x)
-        x -= width + 0.4
-
-    # drops from terminals to their tracks
-    spans = {}
-    for index, (row, terminals, offset) in enumerate(drawn):
-        for net, side, x, y, metal in terminals:
-            if net not in wired:
-                continue
-            centre, width = track_y[(side, index, net)]
-            y += offset
-            if metal == "met1":
-                end = centre - 0.16 if side == "sd" else centre + 0.16
-                box(cell, "met1", x - 0.13, y, x + 0.13, end)
-                box(cell, "via", x - 0.075, centre - 0.075, x + 0.075, centre + 0.075)
-            else:
-                box(cell, "met3", x - 0.2, y, x + 0.2, centre - 0.2)
-                box(cell, "via2", x - 0.1, centre - 0.1, x + 0.1, centre + 0.1)
-            left, right = spans.get((side, index, net), (x, x))
-            spans[(side, index, net)] = (min(left, x), max(right, x))
-
-    # tracks in met2, out to the bus where the net has one
+    # drops from the terminals to their tracks
     reach = {}
-    for (side, index, net), (left, right) in spans.items():
-        centre, width = track_y[(side, index, net)]
-        if net in bus_x:
-            bus_left, bus_right = bus_x[net]
-            box(cell, "met2", bus_left, centre - width / 2, right + 0.3, centre + width / 2)
-            cuts(cell, "via2", bus_left + 0.1, centre - width / 2 + 0.07, bus_right - 0.1,
-                 centre + width / 2 - 0.07)
-            low, high = reach.get(net, (centre, centre))
-            reach[net] = (min(low, centre - width / 2), max(high, centre + width / 2))
+    for channel, net, side, x, y, metal in terminals:
+        if (channel, net) not in tracks:
+            raise ValueError(f"{net} has no track in the channel below {channel}")
+        centre = tracks[(channel, net)]
+        if metal == "met1":
+            end = centre - 0.16 if side == "sd" else centre + 0.16
+            box(cell, "met1", x - 0.13, y, x + 0.13, end)
+            box(cell, "via", x - 0.075, centre - 0.075, x + 0.075, centre + 0.075)
         else:
-            box(cell, "met2", left - 0.3, centre - width / 2, right + 0.3, centre + width / 2)
+            box(cell, "met3", x - 0.2, y, x + 0.2, centre - 0.2)
+            box(cell, "via2", x - 0.1, centre - 0.1, x + 0.1, centre + 0.1)
+        reach.setdefault((channel, net), []).append(x)
 
-    # bus lines and port labels
-    for net, (low, high) in reach.items():
-        left, right = bus_x[net]
-        if high - low < 1.0:
-            low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
+    # risers between channels
+    for net, x in RISERS.items():
+        levels = [centre for (channel, name), centre in tracks.items() if name == net]
+        box(cell, "met3", x - RISER / 2, min(levels) - 0.2, x + RISER / 2, max(levels) + 0.2)
+        for (channel, name), centre in tracks.items():
+            if name == net:
+                box(cell, "via2", x - 0.1, centre - 0.1, x + 0.1, centre + 0.1)
+                reach[(channel, name)].append(x)
+
+    # supply spines on the left edge
+    for net, (left, right) in SPINES.items():
+        levels = [(centre, channel) for (channel, name), centre in tracks.items() if name == net]
+        low, high = min(levels)[0] - 0.4, max(levels)[0] + 0.4
         box(cell, "met3", left, low, right, high)
-        if net in PORTS:
-            middle = (low + high) / 2
-            label(cell, "met3", net, left, middle - 0.5, right, middle + 0.5)
+        for centre, channel in levels:
+            cuts(cell, "via2", left + 0.1, centre - 0.33, right - 0.1, centre + 0.33)
+            reach[(channel, net)].append(left)
+        middle = (low + high) / 2
+        label(cell, "met3", net, left, middle - 0.5, right, middle + 0.5)
+
+    # pins on the left edge
+    for net, channel in PINS.items():
+        centre = tracks[(channel, net)]
+        reach[(channel, net)].append(X_PIN + 0.3)
+        label(cell, "met2", net, X_PIN, centre - TRACK / 2, X_PIN + PIN_LENGTH, centre + TRACK / 2)
+
+    # tracks in met2
+    for (channel, net), xs in reach.items():
+        centre, width = tracks[(channel, net)], track_width(net)
+        box(cell, "met2", min(xs) - 0.3, centre - width / 2, max(xs) + 0.3, centre + width / 2)
+
+    # VSS tap ring, every vss track out to its left side
+    x1, _, _, _ = tap_ring(cell, cell.dbbox())
+    for (channel, net), xs in reach.items():
+        if net == "vss":
+            centre = tracks[(channel, net)]
+            box(cell, "met2", x1 + 0.04, centre - 0.4, min(xs), centre + 0.4)
+            cuts(cell, "via", x1 + 0.1, centre - 0.33, x1 + RING_WIDTH - 0.1, centre + 0.33)
+    label(cell, "met1", "vss", x1 + 0.1, 0.0, x1 + RING_WIDTH - 0.1, 1.0)
 
     cell.flatten(True)
     return cell
