@@ -12,7 +12,6 @@ from draw import (  # noqa: E402
 )
 
 
-
 # wiring
 # Each row's strips drop in met1 to met2 tracks in the channel below it, and its gates rise to
 # tracks in the channel above it. Risers in met3 join a net's tracks in different channels.
@@ -461,10 +460,11 @@ def cap_row():
             capacitor(32, "vgd")]
 
 
-ROWS = [("ptat", ptat_row), ("sinks", sink_row), ("pulldowns", pulldown_row), ("decode_n", decode_n_row),
-        ("decode_p", decode_p_row), ("switches", switch_row), ("cascodes", cascode_row),
-        ("mirror", mirror_row), ("thick", thick_row), ("vddpa", vddpa_row),
-        ("resistors", resistor_row), ("caps", cap_row)]
+# floorplan, from the bottom up
+ROWS = [("ptat", ptat_row), ("sinks", sink_row), ("pulldowns", pulldown_row),
+        ("decode_n", decode_n_row), ("decode_p", decode_p_row), ("switches", switch_row),
+        ("cascodes", cascode_row), ("mirror", mirror_row), ("thick", thick_row),
+        ("vddpa", vddpa_row), ("resistors", resistor_row), ("caps", cap_row)]
 
 
 # tracks of the channel below each row, from the bottom up
@@ -512,24 +512,24 @@ PINS = {
 # one met3 riser for each net with tracks in several channels, at x in um
 RISERS = {
     # reference, PTAT and mirror legs
-    "iref": 77.45, "pb18": 46.7, "pb18_cas": 19.6, "pcas_top": 43.25, "ppt": 37.15, "pt_a": 17.2,
-    "pt_s": 38.15, "npt": 18.9, "vbp": 73.2, "vbn": 5.1, "p18_drain": 20.5, "p18_switch": 1.95,
-    "ppt_drain": 58.0, "ppt_switch": 3.55, "vbn_drain": 44.5, "pt_drain": 45.25, "npt_drain": 59.9,
+    "iref": 77.45, "pb18": 44.75, "pb18_cas": 19.6, "pcas_top": 43.25, "ppt": 36.9, "pt_a": 17.2,
+    "pt_s": 38.15, "npt": 18.4, "vbp": 73.2, "vbn": 5.1, "p18_drain": 18.4, "p18_switch": 51.1,
+    "ppt_drain": 7.1, "ppt_switch": 52.3, "vbn_drain": 40.65, "pt_drain": 17.2, "npt_drain": 59.9,
     # decode
-    "en": 9.3, "mode": 6.9, "b0": 15.8, "b1": 25.85, "b2": 29.95, "b3": 33.1, "en_n": 2.45,
-    "mode_n": 10.0, "full": 22.15, "full_n": 5.8, "bit0_n": 11.4, "bit1_n": 14.8, "bit2_n": 17.9,
-    "bit3_n": 20.8, "bo_n": 14.1, "fd_n": 24.35, "bod_n": 23.65, "dly_rc": 22.95, "dly": 33.9,
-    "dly_n": 32.3, "gb_off": 35.45,
+    "en": 31.45, "mode": 0.85, "b0": 33.0, "b1": 50.05, "b2": 50.75, "b3": 51.45, "en_n": 1.55,
+    "mode_n": 2.3, "full": 22.15, "full_n": 3.05, "bit0_n": 8.0, "bit1_n": 7.25, "bit2_n": 30.05,
+    "bit3_n": 23.65, "bo_n": 8.7, "fd_n": 30.75, "bod_n": 24.35, "dly_rc": 22.95, "dly": 33.9,
+    "dly_n": 32.3, "gb_off": 34.85,
     # DAC and driver legs
-    "dac_base": 12.0, "dac_bit0": 17.9, "dac_bit1": 15.1, "dac_bit2": 21.4, "dac_bit3": 27.35,
-    "dac_bo": 38.85, "gb_leg": 42.6, "drv_full": 48.75, "drv_bo": 52.5, "sw_base": 9.8,
-    "sw_bit0": 12.7, "sw_bit1": 15.8, "sw_bit2": 16.5, "sw_bit3": 25.3, "sw_bo": 34.5,
-    "sw_gb": 36.4, "sw_drv_full": 43.75, "sw_drv_bo": 49.9,
+    "dac_base": 9.5, "dac_bit0": 24.95, "dac_bit1": 8.3, "dac_bit2": 29.25, "dac_bit3": 30.45,
+    "dac_bo": 35.65, "gb_leg": 34.4, "drv_full": 58.45, "drv_bo": 55.5, "sw_base": 40.55,
+    "sw_bit0": 39.35, "sw_bit1": 1.0, "sw_bit2": 12.2, "sw_bit3": 14.8, "sw_bo": 16.0,
+    "sw_gb": 32.8, "sw_drv_full": 43.5, "sw_drv_bo": 49.9,
     # outputs and their replicas
-    "vga": 13.4, "vgb": 26.55, "vgd": 46.0, "gd_g": 28.05, "ibdrv": 16.5, "vcas_rep": 15.0,
+    "vga": 13.4, "vgb": 26.55, "vgd": 46.0, "gd_g": 28.05, "ibdrv": 16.0, "vcas_rep": 15.0,
     # cascode stacks
-    "pbpa": 21.4, "sink_ppa_c": 10.7, "sink_casd_c": 54.3, "cas_gate": 41.9, "cas_top": 16.1,
-    "cas_mid": 31.4, "cas_low": 48.05, "vcas": 16.4, "casd_gate": 80.4, "casd_top": 18.85,
+    "pbpa": 18.4, "sink_ppa_c": 10.7, "sink_casd_c": 54.3, "cas_gate": 41.9, "cas_top": 12.2,
+    "cas_mid": 31.4, "cas_low": 48.05, "vcas": 16.4, "casd_gate": 80.4, "casd_top": 17.2,
     "casd_mid": 34.75, "casd_low": 57.25,
 }
 
