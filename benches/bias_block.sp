@@ -11,8 +11,8 @@ vpa vpa 0 {vdd}
 v18 v18 0 {vdd18}
 
 * vga read by two 2.5 um fingers of MA (1/48) under a cascode on the block's own vcas, like its replica
-xload0 xa0 vga0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xload8 xa8 vga8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xload0 xa0 vga0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xload8 xa8 vga8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcasc0 da0 vcas0 xa0 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xcasc8 da8 vcas8 xa8 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 vda0 vpa da0 0
