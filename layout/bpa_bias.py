@@ -510,6 +510,8 @@ PINS = {
 }
 
 # one met3 riser for each net with tracks in several channels, at x in um
+# A decode riser keeps 1.6 um from an analog one, and analog risers keep 0.8 um from each
+# other, so that the decode edges stay off the bias lines.
 RISERS = {
     # reference, PTAT and mirror legs
     "iref": 77.45, "pb18": 44.75, "pb18_cas": 19.6, "pcas_top": 43.25, "ppt": 36.9, "pt_a": 17.2,
@@ -539,7 +541,7 @@ def track_width(net):
 
 
 def place_rows(cell):
-    """Stack the rows, each above its channel; list the tracks and the terminals in place."""
+    """Stack the rows, each above its channel, and list the tracks and the terminals in place."""
     tracks, terminals = {}, []
     names = [name for name, _ in ROWS]
     floor = 0.0
