@@ -519,12 +519,12 @@ ring of the same width around bpa_drv, tied to the current sink's tap and, on th
 bpa_out, to the VSS plate of the capacitor array; and the space between the blocks' outlines in
 the core, BLOCK_SPACE = 20 um in layout/draw.py, which layout/plot_core.py uses to place
 the blocks. The two rings face each other over 118.5 um (the height of bpa_out's ring) with 21 um
-between their outer edges. bpa_bias lies on bpa_out's other side with its routing channel,
-about 70 um wide, between its edge and its nearest VSS taps, so its path is the weaker one and
-is left out of the figures below.
+between their outer edges. bpa_bias, on bpa_out's other side, also has a VSS tap ring, so a
+second path of the same geometry lies in parallel and halves each figure below, which are given
+for one side.
 
-The estimate, by hand from that geometry (numbers from the drawing of layout/bpa_drv.py and bpa_out.py as
-committed with this note, not from an extraction):
+The estimate, by hand from that geometry (numbers from the drawing of layout/bpa_drv.py and
+bpa_out.py as committed with this note, not from an extraction):
 - Surface path: the kit's Magic technology file (SkyWater SKY130: Open Source rules and DRC,
   extract section) gives the p-well sheet as 4.4 kohm/sq, so 4.4 kohm x 21 / 118.5 = 780 ohm.
 - Bulk path: the kit states no bulk resistivity. Two coplanar strips of width w = 1 um with a
@@ -534,12 +534,13 @@ committed with this note, not from an extraction):
   epitaxial layer gives 4.8 ohm.
 - The ring's own met1: bpa_out's ring is tied on its right, and its left side, which faces
   bpa_drv, is about 265 um of 0.92 um met1 away each way round (125 mohm/sq), about 36 ohm each
-  and 18 ohm in parallel. The stage's inner tap rows reach the same substrate straight from the
-  VSSPA metal, so with a heavily doped bulk the link falls below the ring's figure.
+  and 18 ohm in parallel. The side that faces bpa_bias is tied where it lies. The stage's inner
+  tap rows reach the same substrate straight from the VSSPA metal, so with a heavily doped bulk
+  the link falls below the ring's figure.
 
-So the link lies between a few ohm and about 600 ohm with this drawing, and open would need a
-deep n-well. The stab bench judges mu for every link from 1 ohm, a third of that few, to open,
-and the nominal runs keep 10 ohm at 27 C. Drawing both rings moved no figure: at ss_hot
+So the link lies between a few ohm and about 300 ohm with this drawing (both sides), and open
+would need a deep n-well. The stab bench judges mu for every link from 1 ohm, a third of that
+few, to open, and the nominal runs keep 10 ohm at 27 C. Drawing both rings moved no figure: at ss_hot
 full-mode output stayed 17.72 dBm, and at ss_cold mu_margin stayed 1.068 and 1.053 at 3.6 V
 (signoff sim pout and stab, extracted bpa_drv, bpa_out and bpa_bias, on this drawing).
 
