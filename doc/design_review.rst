@@ -125,7 +125,8 @@ covers it.
      - The change still to come is extrapolated from three windows of 10 whole cycles. pout runs
        120 ns, the back-off levels 45 ns each.
      - rows pout_settled, pout_current_settled, backoff_settled and backoff_current_settled;
-       detector_settled misses and stays pending. tests/test_settling.py.
+       detector_settled and det_error_settled run on the detsettle bench with 200 ns levels at
+       the four corners. tests/test_settling.py.
    * - R13
      - Extraction would short the grounds, and the link is lower when cold.
      - high

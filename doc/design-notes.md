@@ -215,7 +215,9 @@ there from 8.44 to 8.81%, before the gate-feed resistors.
   200 ns levels, without mismatch, at the four corners, which also holds the reading's error.
   The mismatch runs keep their 45 ns levels and judge the error only. At tt on the five drawn
   blocks every level settles (0.0009 dB to come) and the error is 0.42 dB (signoff sim detsettle
-  at 7b76f04).
+  at 7b76f04). At the four corners on the five extracted blocks every level settles (at most
+  0.0012 dB to come, at ss_cold) and the error is at most 0.53 dB, at ss_hot (signoff sim
+  detsettle at 82e6c1a), so the row detector_settled is met.
 - **Unit capacitors moved the reading.** The drawn detector builds both dividers from 40 equal
   MIM units of 4.63 um in one common-centroid array, two rows of replica, C2, C1, C2, replica,
   symmetric both ways. Even counts keep it point-symmetric, and of the even splits of 20 units
