@@ -13,7 +13,7 @@ CORNERS  := $(subst $(space),$(comma),$(CORNER_NAMES))
 JOBS     ?= $(shell nproc)
 TOOLS    := signoff ngspice iverilog verilator openvaf yosys openroad sta magic netgen
 
-.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots model-sweeps
+.PHONY: setup rtl test typical law layout extracted lef check pytest signoff-amplifier signoff-blocks datasheet-plots model-sweeps
 
 # Python packages and tools that every target needs
 setup:
@@ -68,8 +68,12 @@ extracted: layout
 	  python3 layout/gate_feeds.py $(BUILD)/gds/$$cell.feeds.json $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 
+# LEF abstracts of the drawn blocks, which the blocks' configurations check
+lef: layout
+	$(PYTHON_EXE) layout/write_lef.py $(DRAWN)
+
 # what CI runs: the pytest cases and the small configurations beside the amplifier's
-check: setup rtl extracted
+check: setup rtl extracted lef
 	@$(MAKE) --no-print-directory -j 3 --output-sync=line pytest signoff-blocks signoff-amplifier
 
 pytest:

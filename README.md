@@ -139,6 +139,7 @@ Other targets serve design work:
 | `make model-sweeps` | fits the model at the four corners and sweeps it over input power and the band into doc/ |
 | `make datasheet-plots` | runs the stab and detector benches at the four corners and draws doc/gain_mu.png, doc/detector.png and doc/core.png |
 | `make law` | refits the fixed detector law from a detector run at tt |
+| `make lef` | writes the LEF abstract of each drawn block into build/lef, which `make check` builds before signoff |
 
 `signoff sim signoff/birange_pa.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -147,7 +148,7 @@ Other targets serve design work:
 | folder | contents |
 |---|---|
 | cells/ | bpa_drv, bpa_out, bpa_bias, bpa_det and bpa_cmp, one block a file |
-| layout/ | draw.py, the drawing primitives (device rows, straps, cuts, taps and tap rings, res_high_po, MIM capacitors, labels and pins), and one file a drawn block (bpa_drv.py, bpa_out.py, bpa_bias.py), each drawing its block into build/gds with klayout.db; the files of bpa_drv and bpa_out record each RF gate feed's segments beside the GDS (CELL.feeds.json); merge_fingers.py, which writes each extracted transistor's fingers as one device into build/merged; gate_feeds.py, which turns the recorded feeds into ohms and writes them as resistors into the merged netlists of bpa_drv and bpa_out; plot_core.py, the generator of doc/core.png |
+| layout/ | draw.py, the drawing primitives (device rows, straps, cuts, taps and tap rings, res_high_po, MIM capacitors, labels and pins), and one file a drawn block (bpa_drv.py, bpa_out.py, bpa_bias.py), each drawing its block into build/gds with klayout.db; the files of bpa_drv and bpa_out record each RF gate feed's segments beside the GDS (CELL.feeds.json); merge_fingers.py, which writes each extracted transistor's fingers as one device into build/merged; gate_feeds.py, which turns the recorded feeds into ohms and writes them as resistors into the merged netlists of bpa_drv and bpa_out; plot_core.py, the generator of doc/core.png; write_lef.py, which writes each drawn block's LEF abstract from its GDS with the direction and use of every port |
 | top/ | bpa_analog.sp, the assembly with pad loads and the estimated loads of the routing between the blocks |
 | rtl/ | bpa_seq.sv, the self-test sequencer |
 | model/ | bpa_pa.va, the Verilog-A model; fit.py and model_bench.py, its fit and the model bench; sweeps.py, the generator of the sweeps in doc/; params_tt.json, the tt fit |
