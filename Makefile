@@ -13,7 +13,7 @@ CORNERS  := $(subst $(space),$(comma),$(CORNER_NAMES))
 JOBS     ?= $(shell nproc)
 TOOLS    := signoff ngspice iverilog verilator openvaf yosys openroad sta magic netgen
 
-.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots model-sweeps
+.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots model-sweeps crossings
 
 # Python packages and tools that every target needs
 setup:
@@ -104,3 +104,32 @@ model-sweeps: setup extracted
 model-fit-%:
 	rm -rf $(BUILD)/model/$*
 	signoff sim $(CONFIG) model --corner $* --samples 0 --out $(BUILD)/model/$*
+
+# every bench with rows at the crossings of the specification's range that the locked corners
+# leave out, one signoff sim a bench and crossing, JOBS at a time, then the Crossings section
+# of doc/corner-tables.md from signoff's tables. The long benches come first. CROSSING_RUNS
+# puts the run folders elsewhere.
+CROSSINGS        = $(shell python3 benches/crossings.py names)
+CROSSING_BENCHES = top vswr osc stab pout backoff modestep detector detsettle iq bias cmp
+CROSSING_DIR     := $(BUILD)/crossings
+CROSSING_RUNS    ?= $(CROSSING_DIR)
+given             = $(if $(filter command line environment,$(origin $(1))), $(1)="$($(1))")
+crossings: setup rtl extracted
+	python3 benches/crossings.py prepare $(CROSSING_DIR) --runs $(CROSSING_RUNS) --crossings $(CROSSINGS) --benches $(CROSSING_BENCHES) \
+	  --command 'make crossings$(call given,CROSSINGS)$(call given,CROSSING_BENCHES)'
+	@$(MAKE) --no-print-directory -j $(JOBS) \
+	  $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-run-$(crossing).$(bench)))
+	python3 benches/crossings.py section $(CROSSING_DIR) doc/corner-tables.md
+
+# signoff sim exits 1 where a row misses, which the section shows, so its status is kept for
+# the section to read instead of stopping the other runs
+run_crossing = $(basename $*)
+run_bench    = $(patsubst .%,%,$(suffix $*))
+crossing-run-%:
+	@out=$(CROSSING_RUNS)/$(run_crossing)/$(run_bench); \
+	rm -rf $$out $$out.log $$out.status; mkdir -p $$(dirname $$out); \
+	echo "== $(run_bench) at $(run_crossing)"; \
+	signoff sim $(CROSSING_DIR)/birange_pa.toml $(run_bench) --corner $(run_crossing) --samples 0 -j 1 \
+	  --out $$out > $$out.log 2>&1; \
+	status=$$?; echo $$status > $$out.status; \
+	echo "== $(run_bench) at $(run_crossing): signoff sim exited with $$status, log in $$out.log"
