@@ -139,6 +139,7 @@ Other targets serve design work:
 | `make model-sweeps` | fits the model at the four corners and sweeps it over input power and the band into doc/ |
 | `make datasheet-plots` | runs the stab and detector benches at the four corners and draws doc/gain_mu.png, doc/detector.png and doc/core.png |
 | `make law` | refits the fixed detector law from a detector run at tt |
+| `make crossings` | runs every bench with rows at the eight crossings of the specification's range, one `signoff sim` a bench and crossing without mismatch samples, and writes the Crossings section of doc/corner-tables.md (benches/crossings.py). CROSSINGS, CROSSING_BENCHES and JOBS pick a part, as in `make crossings CROSSINGS="ss_85_3v0_rlo" CROSSING_BENCHES="backoff pout" JOBS=2` |
 
 `signoff sim signoff/birange_pa.toml BENCH --corner tt` runs one bench at one corner.
 
