@@ -1,9 +1,10 @@
 # Corner tables
 
-These tables were made outside CI, on the schematic before the blocks were drawn, and the
-crossings once more on the extracted drawn blocks. They record how the self-test
-thresholds were placed, how far the full-mode drive can go, and how the amplifier behaves at
-the crossings of the specification's ranges that the locked corners do not cover.
+These tables were made outside CI. They record how the self-test thresholds were placed, how
+far the full-mode drive can go, and how the amplifier behaves at the crossings of the
+specification's ranges that the locked corners do not cover. The first two come from the
+schematic before the blocks were drawn. `make crossings` writes the Crossings section from runs
+on the extracted drawn blocks.
 
 ## Self-test readings and thresholds
 
@@ -58,7 +59,12 @@ under 1.74 V.
 
 ## Crossings
 
-Each crossing is a copy of a locked corner's run with its temperature, supplies or
+`make crossings` runs every bench with rows at the eight crossings of the specification's range
+that the locked corners leave out, and writes its figures here, above the earlier runs.
+
+### Earlier runs
+
+Each crossing below is a copy of a locked corner's run with its temperature, supplies or
 resistor and capacitor corner changed, run with ngspice and the benches' own post scripts.
 
 | crossing | pout, dBm | full PAE, % | back-off PAE, % | least mu, nominal package | settle, ns | thin oxide at the edges, V |
