@@ -235,9 +235,7 @@ def section_text(record, specs, corners, results, benches_without_rows):
     moved = [name for name in names if CORNER_PARAMETERS & set(specs[name].get("at", {}))]
     if moved:
         keys = sorted({key for name in moved for key in specs[name]["at"]} & CORNER_PARAMETERS)
-        blocks.append(
-            f"The `at` settings of {listing(moved)} replace the crossing's own {listing(keys)}, so those rows "
-            "take only the crossing's process, temperature, resistors and capacitors.")
+        blocks.append(f"The `at` settings of {listing(moved)} replace the crossing's own {listing(keys)}.")
     swept = [name for name in names if set(specs[name].get("at", {})) - CORNER_PARAMETERS]
     if swept:
         blocks.append(f"For {listing(swept)} the cell is the worst over the row's `at` settings.")

@@ -58,10 +58,17 @@ def run(tmp_path):
               "runs": str(tmp_path / "runs"), "crossings": ["ss_85_3v0_rlo", "ff_m20_3v6_rhi"], "benches": ["iq"]}
     (tmp_path / "run.json").write_text(json.dumps(record))
     (tmp_path / "doc.md").write_text(DOC)
-    write_run(tmp_path / "runs", "ss_85_3v0_rlo", "iq", [("iq_backoff", "5.8", "met"), ("iq_backoff_code15", "5.8", "met")], 0)
+    write_run(tmp_path / "runs", "ss_85_3v0_rlo", "iq",
+              [("iq_backoff", "5.8", "met"), ("iq_backoff_code15", "5.8", "met")], 0)
     write_run(tmp_path / "runs", "ff_m20_3v6_rhi", "iq",
               [("iq_backoff", "13.1", "missed"), ("iq_backoff_code15", "13.1", "missed")], 1)
     return tmp_path
+
+
+def add_bench(folder, bench):
+    record = json.loads((folder / "run.json").read_text())
+    record["benches"].append(bench)
+    (folder / "run.json").write_text(json.dumps(record))
 
 
 def section(folder):
@@ -108,18 +115,14 @@ def test_fails_on_an_unmeasured_row(run):
 
 
 def test_fails_on_a_bench_that_did_not_run(run):
-    record = json.loads((run / "run.json").read_text())
-    record["benches"].append("bias")
-    (run / "run.json").write_text(json.dumps(record))
+    add_bench(run, "bias")
     result = section(run)
     assert result.returncode != 0
     assert "bias.status is missing" in result.stderr
 
 
 def test_fails_when_a_bench_without_rows_failed(run):
-    record = json.loads((run / "run.json").read_text())
-    record["benches"].append("cmp")
-    (run / "run.json").write_text(json.dumps(record))
+    add_bench(run, "cmp")
     write_run(run / "runs", "ss_85_3v0_rlo", "cmp", [], 0)
     write_run(run / "runs", "ff_m20_3v6_rhi", "cmp", [], 1)
     result = section(run)
