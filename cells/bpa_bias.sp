@@ -202,12 +202,14 @@ xrep_div_lo vcas_rep vcas vss sky130_fd_pr__res_high_po w=0.35 l=20
 xpd_vga vga en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_vga vga vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* class-B replica, 88 uA for 0.4 mA in MB
+* class-B replica, 44 uA for 0.2 mA in MB
 * A low standby current trims full-mode small-signal gain, which is stability margin.
-xgb_leg gb_leg pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=56.7 l=0.5 nf=6 ad=8.222 as=10.96 pd=58.44 ps=77.92
+* At 0.4 mA the least mu above 0.5 GHz with the package at 1.5 times and a 1 ohm link
+* was 1.047 at ss_cold with 3.6 V on the drawn detector.
+xgb_leg gb_leg pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=28.35 l=0.5 nf=6 ad=4.111 as=5.481 pd=30.09 ps=40.12
 xcasc_gb sw_gb pb18_cas gb_leg vdd18 sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 xsw_gb vgb gb_off sw_gb vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 64 fingers of 2.5 um as in MB, 1/4.5 of MB, keep the 88 uA leg and the fast vgb rise
+* 64 fingers of 2.5 um as in MB, 1/4.5 of MB, keep the leg small and the vgb rise fast
 xrep_b vgb vgb vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=64 ad=23.2 as=23.93 pd=178.6 ps=184.1
 * weak pull-down, 20 ns release with the 1 pF decap and RB, CcB
 xpd_vgb vgb gb_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

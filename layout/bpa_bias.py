@@ -401,7 +401,7 @@ def mirror_row():
     mirror.append(fet("pfet", 7.565, 0.5, alternate("vdd18", "dac_bo", 3), "pb18", well="vdd18"))
     for w, fingers, drain, gate in (
             (5.2, 1, "pcas_top", "pcas_top"), (5.2, 1, "vbn_drain", "pb18"),
-            (5.2, 1, "pt_drain", "pb18"), (9.45, 6, "gb_leg", "pb18"), (11.85, 2, "vgd", "pb18"),
+            (5.2, 1, "pt_drain", "pb18"), (4.725, 6, "gb_leg", "pb18"), (11.85, 2, "vgd", "pb18"),
             (5.2, 1, "ppt_drain", "ppt"), (5.2, 1, "npt_drain", "ppt"),
             (9.68, 5, "drv_full", "ppt"), (6.775, 4, "drv_bo", "ppt")):
         mirror.append(fet("pfet", w, 0.5, alternate("vdd18", drain, fingers), gate, well="vdd18"))
