@@ -13,7 +13,7 @@ CORNERS  := $(subst $(space),$(comma),$(CORNER_NAMES))
 JOBS     ?= $(shell nproc)
 TOOLS    := signoff ngspice iverilog verilator openvaf yosys openroad sta magic netgen
 
-.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots model-sweeps
+.PHONY: setup rtl test typical law layout extracted check pytest signoff-amplifier signoff-blocks datasheet-plots model-sweeps views
 
 # Python packages and tools that every target needs
 setup:
@@ -101,6 +101,26 @@ model-sweeps: setup extracted
 	-$(MAKE) -k -j2 $(addprefix model-fit-,$(CORNER_NAMES))
 	python3 model/sweeps.py $(CORNER_NAMES)
 
+MODEL_RUNS ?= $(BUILD)/model
 model-fit-%:
-	rm -rf $(BUILD)/model/$*
-	signoff sim $(CONFIG) model --corner $* --samples 0 --out $(BUILD)/model/$*
+	rm -rf $(MODEL_RUNS)/$*
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out $(MODEL_RUNS)/$*
+	git describe --always --dirty > $(MODEL_RUNS)/$*/commit
+
+# Touchstone files of the nominal package at every corner, mode and code, and the model's
+# parameters per corner, into build/views, then doc/views.png from them. The stab run and
+# the fits go to STAB_RUNS and MODEL_RUNS; with REUSE=1 the runs already there are converted.
+# The stab run's status is ignored, because signoff sim exits 1 on any missed row, and the
+# conversion fails on any file that is missing. A failed fit fails the target.
+# Each model bench runs two ngspice at once, so FIT_JOBS=1 keeps the fits to two processes.
+STAB_RUNS ?= $(BUILD)/views-stab
+FIT_JOBS  ?= 2
+views: setup $(if $(REUSE),,extracted)
+ifndef REUSE
+	rm -rf $(STAB_RUNS)
+	-signoff sim $(CONFIG) stab --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(STAB_RUNS)
+	git describe --always --dirty > $(STAB_RUNS)/commit
+	$(MAKE) --no-print-directory -k -j$(FIT_JOBS) $(addprefix model-fit-,$(CORNER_NAMES))
+endif
+	python3 benches/views.py --stab $(STAB_RUNS) --model $(MODEL_RUNS) --out $(BUILD)/views
+	python3 doc/plot_views.py $(BUILD)/views
