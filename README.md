@@ -139,6 +139,7 @@ Other targets serve design work:
 | `make model-sweeps` | fits the model at the four corners and sweeps it over input power and the band into doc/ |
 | `make datasheet-plots` | runs the stab and detector benches at the four corners and draws doc/gain_mu.png, doc/detector.png and doc/core.png |
 | `make law` | refits the fixed detector law from a detector run at tt |
+| `make views` | runs the stab and model benches at the four corners and writes build/views: a Touchstone file for each corner, mode and code, each corner's model parameters, and doc/views.png from them (`REUSE=1 STAB_RUNS=DIR MODEL_RUNS=DIR` converts earlier runs) |
 
 `signoff sim signoff/birange_pa.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -152,11 +153,11 @@ Other targets serve design work:
 | rtl/ | bpa_seq.sv, the self-test sequencer |
 | model/ | bpa_pa.va, the Verilog-A model; fit.py and model_bench.py, its fit and the model bench; sweeps.py, the generator of the sweeps in doc/; params_tt.json, the tt fit |
 | flow/ | run_flow.sh, the OpenROAD flow of the sequencer with its configuration, constraints and slack script |
-| benches/ | the ngspice decks, board.sp (the off-core coils, trap, match and tester load), seq_cosim.sp and the post scripts; the sequencer's reset test (seqreset) and self-checking bench (seqbench); typical_table.py, the results table of `make typical` |
+| benches/ | the ngspice decks, board.sp (the off-core coils, trap, match and tester load), seq_cosim.sp and the post scripts; the sequencer's reset test (seqreset) and self-checking bench (seqbench); typical_table.py, the results table of `make typical`; views.py, which copies the stab runs and the model fits into build/views |
 | measure/ | the measurement package and the fixed detector law with its generator |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, cases/ and faults/ |
-| doc/ | datasheet.md with its plots and their generator plot_datasheet.py, the model's sweeps (CSV and PNG), design_review.rst, design-notes.md, corner-tables.md and core.png, the drawn core |
+| doc/ | datasheet.md with its plots and their generators plot_datasheet.py and plot_views.py, the model's sweeps (CSV and PNG), design_review.rst, design-notes.md, corner-tables.md and core.png, the drawn core |
 
 ## Board
 
