@@ -214,6 +214,42 @@ Same run as the detector plot. The full-mode gain peaks a little below the band 
 that the loop through the grounds turns away from positive feedback above it. mu is least at
 0.1 GHz, where it is 1.0145.
 
+## Touchstone files and model parameters
+
+`make views` writes the small-signal S-parameters of the IP on its application board into
+build/views, one Touchstone 1.1 file for each corner, mode and class-A code, and the model's
+fitted parameters for each corner beside them. Port 1 is the 50 ohm source ahead of the 1 nH
+input coil and port 2 the 50 ohm load behind the 10 pF DC block, the same reference planes as
+the behavioural model. The S-parameters come from the stab bench with EN high and no drive, from
+0.1 to 6 GHz in 295 points (about 20 MHz apart, so the DECT band holds three points), on the
+nominal package of the application circuit with the substrate link at 10 ohm at 27 C.
+
+| file in build/views | content |
+|---|---|
+| birange_pa_CORNER_MODE_codeN.s2p | S-parameters at CORNER (tt, ss_hot, ss_cold or ff_cold), MODE (full or backoff) and code N (8, 0 or 15), 24 files |
+| model_params_CORNER.json | the parameters of model/bpa_pa.va fitted at CORNER, with the fit's residuals and its check at 6 dBm |
+
+Each Touchstone file begins with comment lines that give the corner (process, VDDPA, VDD18,
+temperature, resistor and capacitor corner), the mode, the code, the package and the commit of
+the run, followed by the option line `# HZ S RI R 50`. The code acts in full mode only, and
+the back-off files of the three codes differ by less than 0.01 dB in abs(S21). Each parameter file
+holds the same facts under "header", and its "parameters" can be set on the .model card of
+bpa_pa for that corner.
+
+The target runs the stab bench at the four corners and the model bench at each corner, two fits
+at a time, and fails if a corner's fit fails or if a file does not read as a two-port Touchstone
+1.1 file with nine numbers a line and ascending frequencies. To convert runs that you already
+have, give their folders, `make views REUSE=1 STAB_RUNS=DIR MODEL_RUNS=DIR`, where STAB_RUNS is
+the --out folder of the stab run and MODEL_RUNS holds one run folder per corner (as build/model
+does). Each run folder must hold the file commit, which make writes into it after the run.
+
+![S21 and S22 over the band](views.png)
+
+The plot comes from `make views` at commit 3404ccd, drawn by doc/plot_views.py from the files in
+build/views, and its figures come from the extracted layout of the five drawn blocks. In the
+DECT band at code 8, abs(S21) is 18.45 to 21.32 dB in full mode and 6.93 to 10.23 dB in
+back-off over the four corners, and abs(S22) is -3.38 to -2.81 dB in both modes.
+
 ## Behavioural model
 
 model/bpa_pa.va is a Verilog-A model of the IP with its application circuit, compiled by
