@@ -68,7 +68,8 @@ def main():
         axis.set_title(f"{name}, code 8 (dashed: back-off)", fontsize=9)
     handles, labels = s21_axis.get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=7)
-    figure.suptitle(f"{SOURCE}; make views at {commits.pop()}; shaded: 1.88 to 1.93 GHz", fontsize=7)
+    figure.suptitle(f"{SOURCE}; make views at {commits.pop()}, drawn by doc/plot_views.py; shaded: 1.88 to 1.93 GHz",
+                   fontsize=7)
     figure.tight_layout(rect=(0, 0.12, 1, 1))
     figure.savefig(ROOT / "doc" / "views.png", dpi=90)
     print("wrote doc/views.png", flush=True)
