@@ -141,6 +141,7 @@ Other targets serve design work:
 | `make law` | refits the fixed detector law from a detector run at tt |
 | `make lef` | writes the LEF abstract of each drawn block into build/lef, which `make check` builds before signoff |
 | `make crossings` | runs every bench with rows at the eight crossings of the specification's range, one `signoff sim` a bench and crossing without mismatch samples, and writes the Crossings section of doc/corner-tables.md (benches/crossings.py). CROSSINGS, CROSSING_BENCHES and JOBS pick a part, as in `make crossings CROSSINGS="ss_85_3v0_rlo" CROSSING_BENCHES="backoff pout" JOBS=2` |
+| `make views` | runs the stab and model benches at the four corners and writes build/views: a Touchstone file for each corner, mode and code, each corner's model parameters, and doc/views.png from them (`REUSE=1 STAB_RUNS=DIR MODEL_RUNS=DIR` converts earlier runs) |
 
 `signoff sim signoff/birange_pa.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -154,11 +155,11 @@ Other targets serve design work:
 | rtl/ | bpa_seq.sv, the self-test sequencer |
 | model/ | bpa_pa.va, the Verilog-A model; fit.py and model_bench.py, its fit and the model bench; sweeps.py, the generator of the sweeps in doc/; params_tt.json, the tt fit |
 | flow/ | run_flow.sh, the OpenROAD flow of the sequencer with its configuration, constraints and slack script |
-| benches/ | the ngspice decks, board.sp (the off-core coils, trap, match and tester load), seq_cosim.sp and the post scripts; the sequencer's reset test (seqreset) and self-checking bench (seqbench); typical_table.py, the results table of `make typical` |
+| benches/ | the ngspice decks, board.sp (the off-core coils, trap, match and tester load), seq_cosim.sp and the post scripts; the sequencer's reset test (seqreset) and self-checking bench (seqbench); typical_table.py, the results table of `make typical`; views.py, which copies the stab runs and the model fits into build/views |
 | measure/ | the measurement package and the fixed detector law with its generator |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, cases/ and faults/ |
-| doc/ | datasheet.md with its plots and their generator plot_datasheet.py, the model's sweeps (CSV and PNG), design_review.rst, design-notes.md, corner-tables.md and core.png, the drawn core |
+| doc/ | datasheet.md with its plots and their generators plot_datasheet.py and plot_views.py, the model's sweeps (CSV and PNG), design_review.rst, design-notes.md, corner-tables.md and core.png, the drawn core |
 
 ## Board
 
