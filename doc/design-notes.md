@@ -125,6 +125,23 @@ the nominal inductance (0.10 nH a ground) ss_cold with 3.6 V gives 1.037 with a 
 The extra bonds also raised full-mode output at ss_hot from 17.68 to 17.88 dBm and back-off PAE
 there from 8.44 to 8.81%, before the gate-feed resistors.
 
+### The drawn detector and the cold margin
+
+With the detector drawn and extracted, the least mu above 0.5 GHz at ss_cold with 3.6 V fell to
+1.0469 (package at 1.5 times, 1 ohm link, 1.85 GHz, full mode) against the project margin of
+1.05, and CI failed on it (the CI run at 2748acf). The same stab run with the detector as a
+schematic gave 1.0506, and with the drv, out or bias netlists of the earlier drawing 1.0468 and
+1.0467, so the drawn divider is the cause: its 40 unit capacitors carry more fringe than the two
+squares they replace, and Magic adds each plate overlap once more (signoff/pending), which puts
+more of the drain swing into VSS, where the driver's input sees it. The divider must stay on VSS
+(design review, the divider on VSSPA), so the full-mode gain was trimmed instead. Scratch stab
+runs with the bias as a schematic (1.0478 as drawn): MB's standby 0.3 mA gave 1.0508, the
+full-mode driver leg at 75 uA 1.0516 (17.58 dBm at ss_hot), both 1.0526, and MB's standby at
+0.2 mA 1.0536 (17.62 dBm). The class-B replica's leg is now 44 uA, drawn as six fingers of
+4.725 um in place of 9.45 um, and on the five extracted blocks the margin is 1.0528, full-mode
+output at ss_hot 17.64 dBm and the mode-edge settling 88 ns (signoff sim stab, pout and
+modestep on the tree of 6979d7d).
+
 ## Output power at the corners
 
 - **The cascode, not the drain, ran out at 85 C.** At ss_hot X fell to 0.08 V at the current
@@ -315,6 +332,46 @@ resistors gives 7.69%. The cold ff crossing with high resistors, where the gain 
 margin of 1.05. The longer shunt that back-off PAE at ss_hot needed is what raised it (1.058 at
 ss_cold with the 360 ohm shunt and the 4.0 nH coil against 1.068 now at the corner itself, but
 1.040 at the ss crossing with 3.6 V and a 540 ohm shunt). It stays in signoff/pending.
+
+### Back-off PAE with one point of margin
+
+The project row pae_backoff_margin holds back-off PAE to 9%, one point over the specification,
+so that the crossings hold 8%. At 7 dBm the stage is already close to class B: at ss_hot with
+6 dBm of output MA carries 11.4 mA of DC for 16.9 mA of fundamental (1.49 against the 1.57 of
+class B) and MB carries none. Of about 47 mW at ss_hot, the stage takes 39, the driver 7 and the
+bias 1.5, and the 1.1 mW of drive is a fifth of the output. At 3.6 V the stage's 12 mA alone is
+43 mW, so with the driver's 2.3 mA the PAE at 7 dBm cannot pass about 9% while the load line is
+set for 17 dBm, and at 85 C with low resistors, where the driver takes 2.8 mA, not 8%.
+
+The tries below are scratch runs of the backoff bench on the tree of 2748acf, with bpa_bias as
+an edited schematic and the other four blocks extracted. The output at 6 dBm of drive is the
+back-off level that the self-test reads, whose margin to the high threshold is 2.1 dB at
+ff_cold (corner tables, Self-test readings and thresholds).
+
+| try | tt | ss_hot | ff_cold | ss, 85 C, 3.0 V, R low | ss, 85 C, 3.6 V, R low | output at 6 dBm drive, ss_hot and ff_cold, dBm |
+|---|---|---|---|---|---|---|
+| as drawn (tt and ff_cold from the CI run at 2748acf) | 8.90 | 8.30 | 8.74 | 7.82 | 6.94 | 8.59 and 10.69 |
+| 1. back-off driver leg 45 to 55 uA | - | 9.31 | 8.84 | 8.62 | 7.41 | 10.26 and 12.33 |
+| 1. the same at 65 uA | - | 9.48 | 8.80 | 8.78 | 7.53 | 11.60 and 13.64 |
+| 2. back-off driver leg from IREF (pb18) in place of the PTAT, 55 uA | - | 9.13 | 8.79 | 6.83 | 6.64 | 9.72 and 11.60 |
+| 3. back-off class-A leg 2.0 to 3.0 mA | 9.09 | 8.97 | 8.82 | 8.41 | - | 9.17 and 11.17 |
+| 3. the same at 3.5 mA | 9.13 | 9.19 | 8.85 | 8.61 | - | 9.39 and 11.36 |
+| the same at 1.5 mA | - | 7.44 | - | - | - | 8.23 at ss_hot |
+| driver shunt 440 to 530 ohm | - | 8.96 | - | - | - | 9.13 at ss_hot |
+
+Try 2 is the change that makes the back-off driver follow IREF: it removes the PTAT leg's rise
+with low resistors, but the shunt still falls with them and the gain falls further (6.83% at the
+low-resistor crossing). The PTAT leg over res_high_po is what holds the driver's saturated swing
+across the resistor corner. Tries 1 and 3 lift every corner but ff_cold at 3.6 V, and they lift
+the back-off output at the self-test's drive by 0.7 to 3 dB, which takes the high threshold's
+margin at ff_cold from 2.1 dB to 1.4 dB or below. The class-A leg at 3.0 and 3.5 mA also left
+0.021 and 0.025 dB of back-off output to come at ff_cold against the 0.02 dB of backoff_settled.
+The larger shunt costs full-mode mu, whose cold margin is already the thinnest row. None was
+taken. The change that would serve both is a back-off driver current of constant gm, from a
+strong-inversion replica of M1 against a res_high_po matched to the shunt, so that the driver's
+gain holds across process, temperature and the resistor corner while ff_cold runs at less
+current and a narrower back-off level reaches the self-test. It stays open with the rows in
+signoff/pending.
 
 ## Layout
 
