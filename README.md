@@ -77,12 +77,14 @@ also prints the least mu for every link value on each package (mu_PACKAGE_link_O
 link (s11_max, s22_max). abs(S22) is at most 0.986, at 0.1 GHz where the choke sets it, so the
 output port shows no negative resistance.
 
-bpa_drv, bpa_out and bpa_bias pass DRC (the kit's KLayout deck and Magic) and LVS (netgen) in
-their own configurations, signoff/bpa_drv.toml, bpa_out.toml and bpa_bias.toml, each with one
-row of its own from a short bench. A VSSPA tap ring around bpa_out inside its substrate cut
-and a VSS tap ring around bpa_drv, 20 um apart, set the substrate link between the grounds. The
-drawn core, bpa_drv, bpa_out and bpa_bias from left to right (doc/core.png, written by
-layout/plot_core.py from build/gds):
+The five blocks pass DRC (the kit's KLayout deck and Magic), LVS (netgen) and the check of
+their LEF abstracts in their own configurations, signoff/bpa_drv.toml, bpa_out.toml,
+bpa_bias.toml, bpa_det.toml and bpa_cmp.toml, each with one row of its own from a short bench
+(the driver's current, the class-B to class-A current ratio, the DAC's steps, the detector's offset between the
+hold nodes and the comparator's low trip point against IREF). A VSSPA tap ring around bpa_out
+inside its substrate cut and VSS tap rings around the other blocks, 20 um apart, set the
+substrate link between the grounds. The drawn core, bpa_drv, bpa_out, bpa_bias, bpa_det and
+bpa_cmp from left to right (doc/core.png, written by layout/plot_core.py from build/gds):
 
 ![drawn core](doc/core.png)
 
@@ -115,9 +117,9 @@ The model rows compare the model with the transistors of the table above (the ex
 blocks with the schematics of bpa_det and bpa_cmp). The sequencer's rows have no corner; the
 flow's own slow and fast corners are set in its script. Planted faults, each a slip that
 signoff applies to a copy and must see caught: bit 3 of the class-A DAC gated by EN (back-off
-quiescent current), a via missing in bpa_drv's layout (LVS), the detector's lower divider cap
-drawn too small (the model's detector law) and a self-test step one clock short (the
-self-checking bench).
+quiescent current), a via missing in bpa_drv's layout (LVS), a cut missing in the detector's
+divider (LVS of bpa_det), the detector's lower divider cap drawn too small (the model's detector
+law, on a rebuilt extraction) and a self-test step one clock short (the self-checking bench).
 
 ## Using the project
 
@@ -150,7 +152,7 @@ Other targets serve design work:
 | folder | contents |
 |---|---|
 | cells/ | bpa_drv, bpa_out, bpa_bias, bpa_det and bpa_cmp, one block a file |
-| layout/ | draw.py, the drawing primitives (device rows, straps, cuts, taps and tap rings, res_high_po, MIM capacitors, labels and pins), and one file a drawn block (bpa_drv.py, bpa_out.py, bpa_bias.py), each drawing its block into build/gds with klayout.db; the files of bpa_drv and bpa_out record each RF gate feed's segments beside the GDS (CELL.feeds.json); merge_fingers.py, which writes each extracted transistor's fingers as one device into build/merged; gate_feeds.py, which turns the recorded feeds into ohms and writes them as resistors into the merged netlists of bpa_drv and bpa_out; plot_core.py, the generator of doc/core.png; write_lef.py, which writes each drawn block's LEF abstract from its GDS with the direction and use of every port |
+| layout/ | draw.py, the drawing primitives (device rows, straps, cuts, taps and tap rings, res_high_po, MIM capacitors, labels and pins), and one file a drawn block (bpa_drv.py, bpa_out.py, bpa_bias.py, bpa_det.py, bpa_cmp.py), each drawing its block into build/gds with klayout.db; the files of bpa_drv and bpa_out record each RF gate feed's segments beside the GDS (CELL.feeds.json); merge_fingers.py, which writes each extracted transistor's fingers as one device into build/merged; gate_feeds.py, which turns the recorded feeds into ohms and writes them as resistors into the merged netlists of bpa_drv and bpa_out; current_density.py, which judges the RF strips and cuts of bpa_drv and bpa_out against the kit's current figures at the full-mode operating point; plot_core.py, the generator of doc/core.png; write_lef.py, which writes each drawn block's LEF abstract from its GDS with the direction and use of every port |
 | top/ | bpa_analog.sp, the assembly with pad loads and the estimated loads of the routing between the blocks |
 | rtl/ | bpa_seq.sv, the self-test sequencer |
 | model/ | bpa_pa.va, the Verilog-A model; fit.py and model_bench.py, its fit and the model bench; sweeps.py, the generator of the sweeps in doc/; params_tt.json, the tt fit |

@@ -145,7 +145,7 @@ current and 1.95 V on a thin oxide. The small-signal gain row is a stretch goal 
 Figures that are not met yet are listed in signoff/pending and printed by CI. Back-off
 efficiency falls to 7.7% at the crossing of ss devices at 85 C with low resistors, and mu from
 0.5 GHz to 1.039 at the crossing of ff devices at -20 C with high resistors, both outside the
-four corners. bpa_det and bpa_cmp are not drawn yet.
+four corners.
 
 ## Control
 
@@ -356,14 +356,23 @@ package table, and a 50 pF tester load on each detector pin.
 
 ## Layout
 
-The driver, output stage and bias are drawn by one script each (layout/bpa_drv.py, bpa_out.py
-and bpa_bias.py over the drawing primitives of layout/draw.py), clean in
-the kit's DRC decks and LVS-matched by netgen. By the bounding boxes of the GDS that
-`make layout` writes, bpa_drv is 163.1 x 206.1 um with its VSS tap ring, bpa_out
-226.4 x 120.5 um (its VSSPA tap ring inside the substrate-cut marker, so its ground stays apart)
-and bpa_bias 205.5 x 400.9 um. The blocks sit 20 um apart in the core; the two tap rings facing
-each other across that space set the substrate link between VSS and VSSPA, a few ohm to about
-600 ohm by the hand estimate of the design notes (Substrate link), and the amplifier is judged
-stable for every link from 1 ohm to open.
+Each block is drawn by its own script over the drawing primitives of layout/draw.py
+(layout/bpa_drv.py, bpa_out.py, bpa_bias.py, bpa_det.py and bpa_cmp.py). Each is clean in the
+kit's DRC decks and LVS-matched by netgen, and `make lef` writes its LEF abstract (CLASS BLOCK,
+every pin on its own metal with its direction and use, obstructions over the rest of the metal)
+into build/lef. By the bounding boxes of the GDS that `make layout` writes:
+
+| block | size, um | notes |
+|---|---|---|
+| bpa_drv | 163.1 x 206.1 | VSS tap ring |
+| bpa_out | 226.4 x 120.5 | VSSPA tap ring inside the substrate-cut marker, so its ground stays apart |
+| bpa_bias | 126.1 x 392.3 | VSS tap ring |
+| bpa_det | 142.4 x 100.8 | dividers as one common-centroid array of 40 MIM units, RFOUT line shielded to VSSPA |
+| bpa_cmp | 143.4 x 80.4 | threshold resistors and input pairs in common-centroid groups with dummies |
+
+The blocks sit 20 um apart in the core. The tap rings facing each other across that space set
+the substrate link between VSS and VSSPA, a few ohm to about 300 ohm by the hand estimate of the
+design notes (Substrate link), and the amplifier is judged stable for every link from 1 ohm to
+open.
 
 ![drawn core](core.png)
