@@ -17,6 +17,12 @@ CONFIG = "signoff/birange_pa.toml"
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 DRAWN = ["bpa_drv", "bpa_out", "bpa_bias", "bpa_det", "bpa_cmp"]
 CORNER_PARAMETERS = {"vdd", "vdd18", "temp"}
+# The whole-IP bench runs the sequencer as the kit's standard cells from their SPICE netlist, so
+# signoff calls its rows "on the schematic" although the five blocks are extracted there too
+SCHEMATIC_BENCHES = {"top"}
+
+# rows that a run could not decide, written into the section and failing the target after it
+UNMEASURED = []
 WIDTH = 96
 
 Crossing = namedtuple("Crossing", "process vdd vdd18 temp passives probes")
@@ -161,14 +167,19 @@ def bench_results(runs, crossing, bench, expected, specs):
             fail(f"{bench} at {crossing}: row {name} is missing from its table, read {log}")
         row = table[label]
         figures = [value for value in values if value["row"] == name and value["where"].split()[:1] == [crossing]]
+        if not figures and row["Status"].startswith("not measured"):
+            UNMEASURED.append(f"{bench} at {crossing}: row {name} is {row['Status']}, read {log}")
+            results[name] = dict(row, Worst="-", Status="not measured")
+            continue
         if not figures or not row["Worst"]:
             fail(f"{bench} at {crossing}: row {name} has no figure ({row['Status']}), read {log}")
         if row["Where"].split()[:1] != [crossing]:
             fail(f"{bench} at {crossing}: row {name} was judged at {row['Where']}")
-        if not re.match(r"(met|missed)\b", row["Status"]) or "schematic" in row["Status"]:
+        allowed = {"configured", "schematic"} if bench in SCHEMATIC_BENCHES else {"configured"}
+        if not re.match(r"(met|missed)\b", row["Status"]) or ("schematic" in row["Status"] and "schematic" not in allowed):
             fail(f"{bench} at {crossing}: row {name} is {row['Status']}, read {log}")
         netlists = {value["netlist"] for value in figures}
-        if netlists != {"configured"}:
+        if not netlists or not netlists <= allowed:
             fail(f"{bench} at {crossing}: row {name} ran on the {', '.join(sorted(netlists))} netlist")
         results[name] = row
     if status != 0 and all(row["Status"].startswith("met") for row in results.values()):
@@ -223,6 +234,19 @@ def section_text(record, specs, corners, results, benches_without_rows):
     missed = [f"{name} at {crossing}" for name in names for crossing in crossings
               if results[name][crossing]["Status"].startswith("missed")]
     blocks.append(f"Missed: {listing(missed)}." if missed else "No row is missed at these crossings.")
+    unmeasured = [f"{name} at {crossing}" for name in names for crossing in crossings
+                  if results[name][crossing]["Status"] == "not measured"]
+    if unmeasured:
+        blocks.append(f"Not measured, because a run of the row could not be decided (the target fails on "
+                      f"these): {listing(unmeasured)}.")
+
+    # Say why signoff calls the whole-IP rows schematic
+    whole = [name for name in names if bench_of(specs[name]) in SCHEMATIC_BENCHES]
+    if whole:
+        blocks.append(
+            f"signoff marks {listing(whole)} \"on the schematic\", because the whole-IP bench runs the "
+            "sequencer as the kit's standard cells from their SPICE netlist; the five blocks are extracted "
+            "there as in every other run.")
 
     # Say where a row's own settings change what is judged
     some = [name for name in names if set(specs[name].get("corners", corners)) != set(corners)]
@@ -304,6 +328,8 @@ def section(folder, doc):
     write_section(doc, section_text(record, specs, corners, results, benches_without_rows))
     print(f"crossings: wrote the Crossings section of {relative(doc)}, {len(results)} rows at "
           f"{len(record['crossings'])} {plural(record['crossings'], 'crossing', 'crossings')}")
+    if UNMEASURED:
+        fail("rows not measured:\n  " + "\n  ".join(UNMEASURED))
 
 
 def main():

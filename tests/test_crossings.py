@@ -40,14 +40,14 @@ def about(name):
     raise KeyError(name)
 
 
-def write_run(folder, crossing, bench, rows, status):
+def write_run(folder, crossing, bench, rows, status, netlist="configured"):
     """One bench's spec/table.md, values.csv and exit status at one crossing."""
     out = folder / crossing / bench
     (out / "spec").mkdir(parents=True)
     table = "".join(f"| {about(name)} | at most 12 | {value} | mA | {crossing} | {value} | {value} | {verdict} |\n"
                     for name, value, verdict in rows)
     (out / "spec/table.md").write_text(HEADER + table)
-    values = "".join(f"{name},{crossing},{value},mA,configured\n" for name, value, _ in rows)
+    values = "".join(f"{name},{crossing},{value},mA,{netlist}\n" for name, value, _ in rows)
     (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n" + values)
     (folder / crossing / f"{bench}.status").write_text(f"{status}\n")
 
@@ -149,3 +149,44 @@ def test_refuses_an_unknown_crossing(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "unknown crossings nokit_hot" in result.stderr
+
+
+def test_takes_the_whole_ip_rows_on_the_schematic(run):
+    print("checking that the self-test rows may run with the sequencer's cells as a schematic")
+    add_bench(run, "top")
+    for crossing in ["ss_85_3v0_rlo", "ff_m20_3v6_rhi"]:
+        write_run(run / "runs", crossing, "top", [("selftest_tt", "1", "met on the schematic"),
+                                                  ("selftest", "1", "met on the schematic")], 0, "schematic")
+    result = section(run)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "on the schematic" in (run / "doc.md").read_text()
+
+
+def test_refuses_another_bench_on_the_schematic(run):
+    print("checking that a row of another bench on the schematic fails")
+    for crossing in ["ss_85_3v0_rlo", "ff_m20_3v6_rhi"]:
+        (run / "runs" / crossing / "iq").rename(run / "runs" / crossing / "iq_old")
+        (run / "runs" / crossing / "iq.status").unlink()
+        write_run(run / "runs", crossing, "iq", [("iq_backoff", "5.8", "met on the schematic"),
+                                                 ("iq_backoff_code15", "5.8", "met on the schematic")], 0, "schematic")
+    result = section(run)
+    assert result.returncode != 0
+
+
+def test_writes_an_unmeasured_row_and_fails(run):
+    print("checking that a row that a run could not decide is written into the section and fails the target")
+    for crossing in ["ss_85_3v0_rlo", "ff_m20_3v6_rhi"]:
+        (run / "runs" / crossing / "iq").rename(run / "runs" / crossing / "iq_old")
+        (run / "runs" / crossing / "iq.status").unlink()
+    write_run(run / "runs", "ss_85_3v0_rlo", "iq", [("iq_backoff", "5.8", "met"), ("iq_backoff_code15", "5.8", "met")], 0)
+    out = run / "runs" / "ff_m20_3v6_rhi" / "iq"
+    (out / "spec").mkdir(parents=True)
+    (out / "spec/table.md").write_text(HEADER + "".join(
+        f"| {about(name)} | at most 12 |  | mA |  |  |  | not measured: 1 of 1 runs gave no value |\n"
+        for name in ["iq_backoff", "iq_backoff_code15"]))
+    (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n")
+    (run / "runs" / "ff_m20_3v6_rhi" / "iq.status").write_text("1\n")
+    result = section(run)
+    assert result.returncode != 0
+    assert "not measured" in result.stdout + result.stderr
+    assert "Not measured" in (run / "doc.md").read_text()
