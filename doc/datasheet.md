@@ -245,10 +245,10 @@ does). Each run folder must hold the file commit, which make writes into it afte
 
 ![S21 and S22 over the band](views.png)
 
-The plot comes from `make views` at commit 3404ccd, drawn by doc/plot_views.py from the files in
+The plot comes from `make views` at commit e908375, drawn by doc/plot_views.py from the files in
 build/views, and its figures come from the extracted layout of the five drawn blocks. In the
-DECT band at code 8, abs(S21) is 18.45 to 21.32 dB in full mode and 6.93 to 10.23 dB in
-back-off over the four corners, and abs(S22) is -3.38 to -2.81 dB in both modes.
+DECT band at code 8, abs(S21) is 18.23 to 21.08 dB in full mode and 6.93 to 10.23 dB in
+back-off over the four corners, and abs(S22) is -3.33 to -2.81 dB in both modes.
 
 ## Behavioural model
 
@@ -276,19 +276,21 @@ The model bench (`signoff sim signoff/birange_pa.toml model --corner CORNER`) fi
 parameters at each corner. It runs the amplifier as transistors on the board at -16, -6, 0, 3,
 6 and 8 dBm in full mode and -12, -4, 2 and 6 dBm in back-off, with a small-signal .ac run in
 each mode for the band, fits with numpy and scipy, compiles the model and simulates it at 6 dBm
-of drive in full mode. The figures below come from `make model-sweeps` at commit b9fc1ca (the
-extracted drawn blocks with schematic bpa_det and bpa_cmp as the transistors).
+of drive in full mode. The figures below come from `make views` at commit e908375 (model fits
+at the four corners, the five drawn blocks extracted as the transistors), and the sweeps from
+`python3 model/sweeps.py tt ss_hot ss_cold ff_cold` on those fits, as `make model-sweeps` runs
+it.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| g_full, vsat_full (V), p_full | 4.72, 2.27, 2.03 | 4.35, 2.00, 1.96 | 5.54, 2.09, 2.74 | 5.01, 2.50, 1.65 |
-| g_back, vsat_back (V), p_back | 1.57, 0.764, 2.22 | 1.43, 0.689, 2.38 | 1.82, 0.728, 2.02 | 1.75, 0.807, 1.84 |
-| f0 (GHz), qb | 1.848, 3.21 | 1.836, 3.55 | 1.848, 3.50 | 1.862, 2.83 |
-| iq_full, iq_back (mA) | 14.6, 3.71 | 15.0, 3.83 | 13.5, 3.38 | 14.1, 3.57 |
-| kdet, qdet | 2.49, 0.437 | 2.45, 0.430 | 2.41, 0.424 | 2.51, 0.445 |
-| full-mode output at 6 dBm, transistors and model (dBm) | 18.78, 18.78 | 17.69, 17.68 | 18.30, 18.28 | 19.46, 19.47 |
-| model against transistors (dB, limit 0.5) | 0.005 | 0.009 | 0.015 | 0.003 |
-| model's detector law against the fixed law, 7 to 17 dBm (dB, limit 2) | 0.05 | 0.17 | 0.38 | 0.04 |
+| g_full, vsat_full (V), p_full | 4.98, 2.28, 2.67 | 4.33, 1.98, 2.20 | 5.71, 2.09, 4.42 | 5.62, 2.54, 2.35 |
+| g_back, vsat_back (V), p_back | 1.64, 0.792, 2.98 | 1.42, 0.686, 3.21 | 1.85, 0.745, 2.69 | 1.94, 0.873, 2.24 |
+| f0 (GHz), qb | 1.824, 3.50 | 1.822, 3.77 | 1.824, 3.78 | 1.815, 3.09 |
+| iq_full, iq_back (mA) | 14.2, 3.82 | 14.7, 3.93 | 13.1, 3.48 | 13.6, 3.70 |
+| kdet, qdet | 2.37, 0.430 | 2.37, 0.431 | 2.38, 0.437 | 2.36, 0.433 |
+| full-mode output at 6 dBm, transistors and model (dBm) | 18.93, 18.92 | 17.65, 17.64 | 18.36, 18.33 | 19.85, 19.85 |
+| model against transistors (dB, limit 0.5) | 0.010 | 0.009 | 0.028 | 0.0003 |
+| model's detector law against the fixed law, 7 to 17 dBm (dB, limit 2) | 0.37 | 0.48 | 0.24 | 0.41 |
 
 The sweeps over available input (-20 to 10 dBm) and over the band (1.85 to 1.95 GHz at 6 dBm)
 are in doc/model_sweep.csv and doc/model_band.csv (336 points, none failed), from the same run.

@@ -333,6 +333,22 @@ margin of 1.05. The longer shunt that back-off PAE at ss_hot needed is what rais
 ss_cold with the 360 ohm shunt and the 4.0 nH coil against 1.068 now at the corner itself, but
 1.040 at the ss crossing with 3.6 V and a 540 ohm shunt). It stays in signoff/pending.
 
+The whole set of eight crossings now runs from `make crossings` (corner tables, Crossings), with
+every bench that has rows and no mismatch samples. Its first run, at 07babbe with MB's standby at
+0.2 mA, met every row of the specification at every crossing except back-off PAE at three hot
+crossings with low resistors (7.84%, 6.95% and 7.44%), and found four things that the locked
+corners do not show:
+
+- **The thin oxide through the mode edges reaches 1.994 V** (MB's Vgd) at ss, 85 C, 3.6 V with
+  low resistors, against 1.95 V. The static stress there is 1.77 V. It stays in signoff/pending.
+- **The back-off level below 7 dBm had 0.037 dB still to come** at ss, -20 C, 3.0 V with low
+  resistors, where the gate biases settle slowest, against the 0.02 dB of backoff_settled.
+- **One VSWR 3:1 load phase gave no figure** at ff, 85 C, 3.0 V with high resistors: its record
+  drifts by 0.6 mV a window without converging, so the post script refused to extrapolate and
+  the four 3:1 rows are not measured there.
+- **mu above 0.5 GHz is 1.037** at ff, -20 C, 3.6 V with high resistors (1.039 before MB's
+  standby was halved, which raised the ss crossing but not this one).
+
 ### Back-off PAE with one point of margin
 
 The project row pae_backoff_margin holds back-off PAE to 9%, one point over the specification,
