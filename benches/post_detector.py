@@ -9,9 +9,17 @@ from measure.series import MeasurementError
 # Available drive (dBm) and end (ns) of each level, as the deck's staircases give them for a level
 # of the length given on the command line (45 ns by default). Each level starts 0.5 ns after the
 # one before ends.
-LEVEL_NS = float(sys.argv[1]) if len(sys.argv) > 1 else 45.0
-FULL_LEVELS = [(drive, k * LEVEL_NS) for k, drive in enumerate((-22, -14, -6, 6), start=1)]
-BACKOFF_LEVELS = [(drive, k * LEVEL_NS) for k, drive in enumerate((-12, -4, 6), start=1)]
+LEVEL_NS = 45.0
+
+
+def staircase(level_ns):
+    """Drive and end time of each full-mode and back-off level, for levels of level_ns."""
+    full = [(drive, k * level_ns) for k, drive in enumerate((-22, -14, -6, 6), start=1)]
+    backoff = [(drive, k * level_ns) for k, drive in enumerate((-12, -4, 6), start=1)]
+    return full, backoff
+
+
+FULL_LEVELS, BACKOFF_LEVELS = staircase(LEVEL_NS)
 RAMP_NS = 0.5
 DRIVE_TOLERANCE_DB = 0.1
 COLUMNS = ["v(load)", "v(src)", "v(xdut.vhold)", "v(xdut.vholdr)", "i(v.xb.vspa)"]
@@ -82,13 +90,15 @@ def reading_at(rows, target_dbm):
 
 
 def main():
+    # Take the level length from the command line, as the detsettle bench runs longer levels
+    full_levels, backoff_levels = staircase(float(sys.argv[1]) if len(sys.argv) > 1 else LEVEL_NS)
     full_data = load("detector_full.dat", COLUMNS)
     backoff_data = load("detector_backoff.dat", COLUMNS)
     law = detector.load_law()
 
     # Read every level
-    full = levels(full_data, FULL_LEVELS, law, "full")
-    backoff = levels(backoff_data, BACKOFF_LEVELS, law, "back-off")
+    full = levels(full_data, full_levels, law, "full")
+    backoff = levels(backoff_data, backoff_levels, law, "back-off")
     show("full", full, law)
     show("back-off", backoff, law)
 
