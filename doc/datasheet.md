@@ -203,8 +203,9 @@ VDETR with a high-impedance meter, because each pin has 1 Mohm in series.
 
 ![detector reading](detector.png)
 
-The plot comes from `make datasheet-plots` at commit 1d50017 (the stab and detector benches at
-the four corners without mismatch, extracted drawn blocks with schematic bpa_det and bpa_cmp).
+The plot comes from the runs of `make datasheet-plots` at commit e908375 (the stab and detector
+benches at the four corners without mismatch, the five drawn blocks extracted), drawn by
+doc/plot_datasheet.py at fbbe3d7.
 
 ## Gain and stability
 
