@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 requirements and the plan. A second reading of the plan added cases S1 to S4. R10 to R12 came
 from the first whole circuit at tt, R13 to R17 from a review of the ground split, R18 from
 the first records at the corners, and R19 to R25 and the lesser points L1 to L3 from a review
-of the drawn core. Each row gives the failing case, its severity, the fix taken and the run that
+of the drawn core; O1 to O3 came from the runs over the whole operating range and the views
+that a user of the IP needs. Each row gives the failing case, its severity, the fix taken and the run that
 covers it.
 
 .. list-table::
@@ -247,3 +248,31 @@ covers it.
      - low
      - layout/merge_fingers.py ties it to the cell's own ground (VSSPA).
      - every amplifier bench on the merged netlists.
+   * - O1
+     - Back-off PAE at 7 dBm falls under 8% at the hot crossings with low resistors (7.84% at ss,
+       85 C, 3.0 V; 6.95% at ss, 85 C, 3.6 V; 7.44% at ff, 85 C, 3.6 V), and under 9% at three
+       of the four corners.
+     - high
+     - None taken yet. Three tries (a larger back-off driver leg, that leg from IREF, a larger
+       back-off class-A leg) are recorded in the design notes (Back-off PAE with one point of
+       margin); each raised the back-off level at the self-test's drive into the high
+       threshold's margin or lost at the low-resistor crossing. The project row
+       pae_backoff_margin (9%) and the crossings stay in signoff/pending.
+     - `make crossings` at 07babbe (corner tables, Crossings), every row of the amplifier at the
+       eight crossings; rows pae_backoff and pae_backoff_margin at the four corners in CI.
+   * - O2
+     - The drawn detector's unit capacitors put more of the drain swing into VSS, and the least
+       mu above 0.5 GHz at ss_cold with 3.6 V fell to 1.047 against the project margin of 1.05.
+     - medium
+     - MB's standby current halved to 0.2 mA (the class-B replica's leg at 44 uA): 1.053, with
+       full-mode output at ss_hot 17.64 dBm.
+     - row mu_margin_cold_high_supply (stab at ss_cold with 3.6 V and 1.89 V) in CI.
+   * - O3
+     - An SoC team has no abstract of the drawn blocks and no small-signal view of the IP.
+     - low
+     - `make lef` writes a LEF abstract of each drawn block (layout/write_lef.py) and `make views`
+       writes Touchstone files per corner, mode and code with the model's parameters per corner
+       (benches/views.py).
+     - the lef check of each block's configuration in CI; `make views` at e908375 (24 Touchstone
+       files and 4 parameter files, each read back), tests/test_write_lef.py and
+       tests/test_views.py.
