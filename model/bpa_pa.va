@@ -11,16 +11,16 @@ module bpa_pa(rfin, rfout, vddpa, vdd18, en, mode, vdet, vdetr, vss);
     electrical band, band_int, en_state, mode_state, pout_mw, reading;
 
     // input resonator
-    parameter real f0 = 1.8485e9 from (0:inf);
-    parameter real qb = 3.2128 from (0:inf);
+    parameter real f0 = 1.8236e+09 from (0:inf);
+    parameter real qb = 3.5012 from (0:inf);
 
     // saturation law, full mode and back-off
-    parameter real g_full = 4.7190 from [0:inf);
-    parameter real vsat_full = 2.2672 from (0:inf);
-    parameter real p_full = 2.0296 from (0:inf);
-    parameter real g_back = 1.5737 from [0:inf);
-    parameter real vsat_back = 0.76401 from (0:inf);
-    parameter real p_back = 2.2195 from (0:inf);
+    parameter real g_full = 4.9789 from [0:inf);
+    parameter real vsat_full = 2.2753 from (0:inf);
+    parameter real p_full = 2.6722 from (0:inf);
+    parameter real g_back = 1.6403 from [0:inf);
+    parameter real vsat_back = 0.79218 from (0:inf);
+    parameter real p_back = 2.9793 from (0:inf);
 
     // EN and MODE pins, fixed at the bias settling time and not fitted
     parameter real vth = 0.9;
@@ -32,26 +32,26 @@ module bpa_pa(rfin, rfout, vddpa, vdd18, en, mode, vdet, vdetr, vss);
     parameter real tau_p = 3e-9 from (0:inf);
 
     // VDDPA current law
-    parameter real iq_full = 14.597e-3;
-    parameter real a1_full = 0.065619;
-    parameter real a2_full = 0.25237;
-    parameter real iq_back = 3.7098e-3;
-    parameter real a1_back = 0.15345;
-    parameter real a2_back = 2.5017e-05;
-    parameter real ipa_off = 0.23251e-3;
+    parameter real iq_full = 0.014207;
+    parameter real a1_full = 0.073889;
+    parameter real a2_full = 0.23963;
+    parameter real iq_back = 0.0038168;
+    parameter real a1_back = 0.15633;
+    parameter real a2_back = 5.1256e-14;
+    parameter real ipa_off = 0.00023405;
 
     // VDD18 current
-    parameter real i18_full = 0.62159e-3;
-    parameter real i18_back = 0.29526e-3;
-    parameter real i18_off = 0.20195e-3;
+    parameter real i18_full = 0.00058825;
+    parameter real i18_back = 0.0003026;
+    parameter real i18_off = 0.00020822;
 
     // detector law, lag and pins
-    parameter real vdet0 = 5e-12;
-    parameter real kdet = 2.4878 from (0:inf);
-    parameter real pknee = 1.1384e-3 from (0:inf);
-    parameter real qdet = 0.43731 from (0:inf);
-    parameter real tau_det = 7.3092e-9 from (0:inf);
-    parameter real vdetr0 = 0.97692;
+    parameter real vdet0 = -6.88e-09;
+    parameter real kdet = 2.3686 from (0:inf);
+    parameter real pknee = 0.0012361 from (0:inf);
+    parameter real qdet = 0.43047 from (0:inf);
+    parameter real tau_det = 7.5121e-09 from (0:inf);
+    parameter real vdetr0 = 0.96988;
     parameter real rdet = 1e6 from (0:inf);
 
     real w0, e, m, g, vsat, p, x, z, y, pout, sqrt_pout, ipa, i18;

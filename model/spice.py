@@ -14,6 +14,9 @@ SOURCE = ROOT / "model" / "bpa_pa.va"
 F_RF = 1.9e9
 R_REF = 50.0
 STEP = 10e-12
+# The model runs at half the step. At 10 ps its VDDPA current at 6 dBm came out 0.24% under
+# its own law with the tt fit on the five drawn blocks, whose saturation is the sharpest yet.
+MODEL_STEP = 5e-12
 OFF_S = 20e-9
 RAMP_S = 0.5e-9
 
@@ -202,7 +205,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save {saved}
-tran {STEP:.3g} {stop_s:.6g} 0 {STEP:.3g}
+tran {MODEL_STEP:.3g} {stop_s:.6g} 0 {MODEL_STEP:.3g}
 wrdata {name}.dat {saved}
 .endc
 .end
