@@ -25,51 +25,55 @@ tester reads.
 
 ## Results over the corners
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone at commit 21258ca, over tt
+Every figure below comes from one CI run of `.ci/run` on a clean clone at commit 4d837cf, over tt
 (3.3 V, 1.8 V, 27 C), ss_hot (3.0 V, 1.71 V, 85 C), ss_cold (3.0 V, 1.71 V, -20 C) and ff_cold
-(3.6 V, 1.89 V, -20 C). Source: the extracted netlists of the drawn bpa_drv, bpa_out and bpa_bias
-(Magic, capacitance only, each transistor's fingers merged into one device, and the resistance of
-every RF gate feed and of the cascode decap's return written in from the drawn geometry by
-layout/gate_feeds.py) with the schematics of bpa_det and bpa_cmp, which the plan leaves to later
-work; signoff's table calls these runs "on the schematic" because two blocks are schematics. The
-dac_steps row runs on the three drawn blocks alone. Each cell is the worst at that corner; the
-detector figures are the worst of 16 mismatch samples at each corner, and the self-test also ran
-with 8 mismatch samples at tt. A dash is a corner that the row does not name.
+(3.6 V, 1.89 V, -20 C). Source: the extracted netlists of the five drawn blocks (Magic,
+capacitance only, each transistor's fingers merged into one device, and the resistance of every
+RF gate feed and of the cascode decap's return written in from the drawn geometry by
+layout/gate_feeds.py). signoff's table calls the self-test rows "on the schematic" because the
+sequencer runs there as the kit's standard cells from their SPICE netlist. Each cell is the worst
+at that corner; the detector figures are the worst of 16 mismatch samples at each corner, and
+the self-test also ran with 8 mismatch samples at tt. A dash is a corner that the row does not
+name. The last column is the worst over the eight crossings of the specification's range that
+`make crossings` ran at 07babbe (the same design, corner tables, Crossings), without mismatch.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| full-mode output at 6 dBm available input, dBm | 17 min | 18.99 | 17.72 | 18.40 | 19.91 |
-| full-mode PAE, % | 25 min | 40.3 | 36.1 | 40.6 | 42.9 |
-| back-off PAE at 7 dBm output, % | 8 min | 8.89 | 8.27 | 10.15 | 8.74 |
-| least mu, full mode, codes 0, 8 and 15, 0.1 to 6 GHz | 1.0 min | 1.0145 | 1.0145 | 1.0145 | 1.0145 |
-| least mu, back-off | 1.0 min | 1.0146 | 1.0146 | 1.0146 | 1.0146 |
-| settling after a mode edge, ns | 200 max | 64.8 | 90.1 | 77.4 | 45.5 |
-| detector error, 7 to 17 dBm, worst of 16 samples, dB | 2 max | 0.19 | 0.34 | 0.44 | 0.18 |
-| back-off quiescent current, mA | 12 max | 5.26 | - | - | - |
-| thin-oxide stress at 6 dBm, V | 1.95 max | 1.68 | 1.74 | 1.66 | 1.60 |
-| thick-oxide Vgs, V | 5.5 max | 1.66 | 1.71 | 1.71 | 1.58 |
-| self-test PASS with RESULT 111 | 1 | 1 | - | - | - |
-| self-test at every corner | 1 | 1 | 1 | 1 | 1 |
-| self-test with 8 mismatch samples | 1 | 1 | - | - | - |
-| small-signal gain, 1.88 to 1.93 GHz, dB (stretch) | 16 min | 19.74 | 18.42 | 20.72 | 20.85 |
-| detector error within 1 dB (stretch) | 1 max | 0.19 | 0.34 | 0.44 | 0.18 |
-| thin oxide through both mode edges and EN low, V (project) | 1.95 max | 1.74 | 1.75 | 1.67 | 1.69 |
-| least mu, package at 0.5 and 1.5 times, link 1 ohm to open (project) | 1.0 min | 1.0145 | 1.0145 | 1.0145 | 1.0145 |
-| the same from 0.5 to 6 GHz (project) | 1.05 min | 1.096 | 1.108 | 1.068 | 1.069 |
-| the same two at ss_cold with 3.6 V and 1.89 V (project) | 1.0 and 1.05 min | - | - | 1.0145 and 1.053 | - |
-| free-running ring at eight shorted-line lengths, late over early swing (project) | 0.1 max | - | - | 2.1e-8 | - |
-| class-A step error, mA (project) | 0.5 max | 0.21 | 0.06 | 0.04 | 0.38 |
-| detector levels not yet settled (project) | 0 max | 3 | 3 | 3 | 3 |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | crossings |
+|---|---|---|---|---|---|---|
+| full-mode output at 6 dBm available input, dBm | 17 min | 18.92 | 17.64 | 18.35 | 19.84 | 17.52 |
+| full-mode PAE, % | 25 min | 40.1 | 35.8 | 40.3 | 42.8 | 35.4 |
+| back-off PAE at 7 dBm output, % | 8 min | 8.90 | 8.32 | 10.15 | 8.74 | 6.95 (missed at three) |
+| least mu, full mode, codes 0, 8 and 15, 0.1 to 6 GHz | 1.0 min | 1.0145 | 1.0145 | 1.0145 | 1.0145 | 1.0145 |
+| least mu, back-off | 1.0 min | 1.0146 | 1.0146 | 1.0146 | 1.0146 | 1.0146 |
+| settling after a mode edge, ns | 200 max | 62.9 | 88.1 | 74.7 | 54.7 | 82.3 |
+| detector error, 7 to 17 dBm, worst of 16 samples, dB | 2 max | 0.47 | 0.62 | 0.21 | 0.46 | - |
+| back-off quiescent current, mA | 12 max | 5.33 | - | - | - | 6.00 |
+| thin-oxide stress at 6 dBm, V | 1.95 max | 1.69 | 1.75 | 1.68 | 1.61 | 1.77 |
+| thick-oxide Vgs, V | 5.5 max | 1.67 | 1.71 | 1.72 | 1.59 | 1.75 |
+| self-test PASS with RESULT 111 | 1 | 1 | - | - | - | 1 |
+| self-test at every corner | 1 | 1 | 1 | 1 | 1 | 1 |
+| self-test with 8 mismatch samples | 1 | 1 | - | - | - | - |
+| small-signal gain, 1.88 to 1.93 GHz, dB (stretch) | 16 min | 19.56 | 18.23 | 20.55 | 20.68 | 16.65 |
+| detector error within 1 dB (stretch) | 1 max | 0.47 | 0.62 | 0.21 | 0.46 | - |
+| back-off PAE with one point of margin, % (project) | 9 min | 8.90 | 8.32 | 10.15 | 8.74 | 6.95 (missed at six) |
+| thin oxide through both mode edges and EN low, V (project) | 1.95 max | 1.82 | 1.79 | 1.70 | 1.79 | 1.99 (missed at one) |
+| least mu, package at 0.5 and 1.5 times, link 1 ohm to open (project) | 1.0 min | 1.0145 | 1.0145 | 1.0145 | 1.0145 | 1.0145 |
+| the same from 0.5 to 6 GHz (project) | 1.05 min | 1.093 | 1.104 | 1.066 | 1.069 | 1.037 (missed at one) |
+| the same two at ss_cold with 3.6 V and 1.89 V (project) | 1.0 and 1.05 min | - | - | 1.0145 and 1.053 | - | - |
+| free-running ring at eight shorted-line lengths, late over early swing (project) | 0.1 max | - | - | 3.2e-8 | - | 9.6e-8 |
+| class-A step error, mA (project) | 0.5 max | 0.08 | 0.18 | 0.21 | 0.13 | 0.36 |
+| detector levels not yet settled, 200 ns levels (project) | 0 max | 0 | 0 | 0 | 0 | 0 |
+| detector error on the same levels, no mismatch, dB (project) | 2 max | 0.42 | 0.53 | 0.15 | 0.45 | 1.07 |
 
 Into a load mismatch (vswr bench, ff_cold, full mode at 6 dBm available input, eight load phases)
-the worst figures are:
+the worst figures are (crossings: the worst over the eight, where one 3:1 load phase at ff,
+85 C, 3.0 V with high resistors gave no figure):
 
-| row | limit | VSWR 3:1 | VSWR 10:1 |
-|---|---|---|---|
-| thin-oxide stress, V | 1.95 max | 1.66 | 1.71 |
-| MC's Vgs, V | 5.5 max | 1.65 | 1.68 |
-| MC's Vds, V | 10.5 max | 5.78 | 5.93 |
-| largest line that is not a harmonic of 1.9 GHz, dBc | -40 max | -81.4 | -81.6 |
+| row | limit | VSWR 3:1 | VSWR 10:1 | 3:1 and 10:1 at the crossings |
+|---|---|---|---|---|
+| thin-oxide stress, V | 1.95 max | 1.67 | 1.72 | 1.83 and 1.86 |
+| MC's Vgs, V | 5.5 max | 1.65 | 1.69 | 1.83 and 1.88 |
+| MC's Vds, V | 10.5 max | 5.76 | 5.91 | 5.82 and 6.01 |
+| largest line that is not a harmonic of 1.9 GHz, dBc | -40 max | -83.1 | -84.7 | -83.4 and -75.3 |
 
 The spur figures are the simulation's floor at the bench's 6 ps step, not lines. The stab bench
 also prints the least mu for every link value on each package (mu_PACKAGE_link_OHMS and, from
@@ -105,17 +109,17 @@ kit's stock OpenROAD flow with sky130_fd_sc_hd.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
-| model against transistors, full-mode output at 6 dBm, dB | 0.5 max | 0.005 | 0.009 | 0.015 | 0.003 | `make model-sweeps` at b9fc1ca |
-| model's detector law against the fixed law, 7 to 17 dBm, dB (project) | 2 max | 0.05 | 0.17 | 0.38 | 0.04 | same |
-| sequencer outputs unknown after reset, Icarus | 0 max | 0 | - | - | - | `make typical` at b9fc1ca |
+| model against transistors, full-mode output at 6 dBm, dB | 0.5 max | 0.001 | 0.0001 | 0.020 | 0.009 | CI at 4d837cf |
+| model's detector law against the fixed law, 7 to 17 dBm, dB (project) | 2 max | 0.37 | 0.48 | 0.24 | 0.41 | same |
+| sequencer outputs unknown after reset, Icarus | 0 max | 0 | - | - | - | same |
 | failures of the self-checking bench, Verilator with the model | 0 max | 0 | - | - | - | same |
 | route DRC and antenna violations, OpenROAD | 0 max | 0 | - | - | - | same |
 | worst setup slack, slow and fast corners, 5% derate, ns | 0 min | 4.40 | - | - | - | same |
 | worst hold slack, slow and fast corners, 5% derate, ns | 0 min | 0.145 | - | - | - | same |
 
-The model rows compare the model with the transistors of the table above (the extracted drawn
-blocks with the schematics of bpa_det and bpa_cmp). The sequencer's rows have no corner; the
-flow's own slow and fast corners are set in its script. Planted faults, each a slip that
+The model rows compare the model with the transistors of the table above (the five extracted
+drawn blocks). The sequencer's rows have no corner; the flow's own slow and fast corners are set
+in its script. Planted faults, each a slip that
 signoff applies to a copy and must see caught: bit 3 of the class-A DAC gated by EN (back-off
 quiescent current), a via missing in bpa_drv's layout (LVS), a cut missing in the detector's
 divider (LVS of bpa_det), the detector's lower divider cap drawn too small (the model's detector
@@ -132,7 +136,7 @@ of requirements.txt first and stops if a tool is missing:
 | command | what it does |
 |---|---|
 | `make typical` | builds the RTL, the GDS of the drawn blocks and their extracted netlists, runs every bench once at tt without mismatch samples, and ends with a table of each row, its limit, the figure, met or missed, and the figure's source (4 min 45 s on 8 cores from a clean clone before the vswr and osc benches were added; not timed since) |
-| `make check` | the test command that CI runs: the same build, then the pytest cases and `signoff run` on each configuration, with every corner, mismatch sample and planted fault (`.ci/run` took 1467 s on 8 cores from a clean clone at 21258ca) |
+| `make check` | the test command that CI runs: the same build, then the pytest cases and `signoff run` on each configuration, with every corner, mismatch sample and planted fault (`.ci/run` took 2594 s on 8 cores from a clean clone at 4d837cf, over the 35 minutes that it aims at) |
 
 Other targets serve design work:
 

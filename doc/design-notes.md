@@ -639,6 +639,13 @@ full-mode output stayed 17.72 dBm, and at ss_cold mu_margin stayed 1.068 and 1.0
   drain capacitance absorb it. The circuit fault that moves a figure of the model is therefore a
   lower divider cap that is too small, which the model's detector law shows at 4.8 dB from the
   datasheet's law at tt (0.05 dB without it).
+- **The refit left the model's defaults behind.** After `make model-sweeps` wrote the tt fit
+  on the five drawn blocks into model/params_tt.json, the defaults in model/bpa_pa.va were still
+  the earlier fit, and the pytest cases that hold the defaults to that file and the compiled model
+  to its law failed in CI (f0 1.8485 against 1.8236 GHz). The defaults now carry the new fit to
+  five digits. With the new fit's sharper full-mode saturation (p_full 2.67 against 2.03) the
+  compiled model's VDDPA current at 6 dBm then read 0.24% under its law at a 10 ps step, against
+  the case's 0.2%, so the model's own decks run at 5 ps, where every case passes.
 
 ## Sequencer flow
 
@@ -674,6 +681,11 @@ full-mode output stayed 17.72 dBm, and at ss_cold mu_margin stayed 1.068 and 1.0
   because gear damps the board's resonances at a coarse step.
 - **The model bench runs its two transistor runs at once**, one thread each, which took it from
   73 to 55 s at tt before KLU. Its fault reruns it at four corners, two at a time.
+- **CI took 2594 s on five drawn blocks** (clean clone at 4d837cf), over the 35 minutes that it
+  aims at, against 1752 s at 75a2afe with three. The amplifier's rows took 2406 s of wall time
+  and about 19,000 s of CPU on 8 cores, two thirds of it in the detector's 64 mismatch runs
+  (about 96 s each) and the 12 whole-IP self-test runs (about 560 s each), and the detsettle
+  bench added 1540 s. The run is CPU-bound, so a shorter CI needs fewer or shorter runs.
 - **`make check` runs the pytest cases and the three block configurations beside the
   amplifier's configuration** instead of before it.
 - **The flow failed under `make check`.** The calling make's jobserver flags reached ORFS through
