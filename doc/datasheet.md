@@ -93,59 +93,66 @@ capacitors at the slow corners and low at the fast one.
 ## Electrical characteristics
 
 Every figure in this table comes from one CI run of `.ci/run` on a clean clone at commit
-21258ca, on the extracted netlists of the drawn bpa_drv, bpa_out and bpa_bias (capacitance only,
-with the resistance of the drawn gate feeds written in) with the schematics of bpa_det and
-bpa_cmp, on the application circuit below. Typical is tt; min and max are over the four corners.
-Where mismatch applies, the figure is the worst of the mismatch samples: 16 a corner for the
-detector, 8 at tt for the comparator's hysteresis and the self-test. Code 8, 1.9 GHz, unless
-stated.
+4d837cf, on the application circuit below. Typical is tt; min and max are over the four
+corners. The crossings column is the worst figure over the eight crossings of the
+specification's range that `make crossings` ran at 07babbe, the same design, without mismatch
+(corner tables, Crossings). The source column says what was simulated: "extracted, five blocks"
+is the extracted netlists of the five drawn blocks (capacitance only, with the resistance of the
+drawn gate feeds written in), and the self-test adds the sequencer as the kit's standard cells
+from their SPICE netlist. Where mismatch applies, the figure is the worst of the mismatch
+samples: 16 a corner for the detector, 8 at tt for the comparator's hysteresis and the
+self-test. Code 8, 1.9 GHz, unless stated.
 
-| parameter | conditions | min | typ | max | unit |
-|---|---|---|---|---|---|
-| output power, full mode | 6 dBm available input | 17.72 | 18.99 | 19.91 | dBm |
-| power-added efficiency, full mode | 6 dBm available input, VDDPA and VDD18 | 36.1 | 40.3 | 42.9 | % |
-| VDDPA current, full mode | 6 dBm available input | 50.6 | 56.3 | 60.4 | mA |
-| VDD18 current, full mode | 6 dBm available input | 0.59 | 0.61 | 0.63 | mA |
-| small-signal gain, full mode | 1.88 to 1.93 GHz | 18.42 | 19.74 to 20.22 | 21.26 | dB |
-| power-added efficiency, back-off | at 7 dBm output | 8.27 | 8.89 | 10.15 | % |
-| drive for 7 dBm, back-off | available input | -3.90 | -2.24 | 0.51 | dBm |
-| output power, back-off | 6 dBm available input | 8.54 | 9.79 | 10.60 | dBm |
-| quiescent current, back-off | no drive, VDDPA and VDD18, codes 8 and 15 | | 5.26 | | mA |
-| least stability factor mu | 0.1 to 6 GHz, both modes, codes 0, 8 and 15, no drive | 1.0145 | 1.0145 | | |
-| least mu, package at 0.5 and 1.5 times, link 1 ohm to open | 0.1 to 6 GHz | 1.0145 | 1.0145 | | |
-| the same from 0.5 GHz | 0.5 to 6 GHz, with ss_cold at 3.6 V and 1.89 V | 1.053 | 1.096 | | |
-| largest abs(S22) | 0.1 to 6 GHz, every package and link | | | 0.986 | |
-| settling after a mode edge | output envelope within 0.5 dB, 6 dBm drive | 45.5 | 64.8 | 90.1 | ns |
-| detector error | 7 to 17 dBm, by the fixed law below, with mismatch | | | 0.44 | dB |
-| detector error, nominal devices | 7 to 17 dBm, both modes | 0.11 | 0.11 | 0.42 | dB |
-| thin-oxide stress | largest abs(Vgs) or abs(Vgd), 6 dBm drive | 1.60 | 1.68 | 1.74 | V |
-| thin-oxide stress through mode edges | both edges and EN low, 6 dBm drive | 1.67 | 1.74 | 1.75 | V |
-| thick-oxide Vgs | 6 dBm drive | 1.58 | 1.66 | 1.71 | V |
-| class-A step error | codes 1, 2, 4, 8 and 15 against 1 mA a step | | 0.21 | 0.38 | mA |
-| comparator hysteresis, low and high | share of the threshold, with mismatch | | | 2.25 and 0.51 | % |
-| self-test | 6 dBm drive, every corner and 8 mismatch samples at tt | PASS, RESULT 111 | | | |
+| parameter | conditions | min | typ | max | crossings, worst | unit | source |
+|---|---|---|---|---|---|---|---|
+| output power, full mode | 6 dBm available input | 17.64 | 18.92 | 19.84 | 17.52 | dBm | extracted, five blocks |
+| power-added efficiency, full mode | 6 dBm available input, VDDPA and VDD18 | 35.8 | 40.1 | 42.8 | 35.4 | % | extracted, five blocks |
+| VDDPA current, full mode | 6 dBm available input | 50.1 | 55.7 | 59.8 | 48.0 to 59.6 | mA | extracted, five blocks |
+| VDD18 current, full mode | 6 dBm available input | 0.56 | 0.58 | 0.59 | 0.56 to 0.61 | mA | extracted, five blocks |
+| small-signal gain, full mode | 1.88 to 1.93 GHz | 18.23 | 19.56 to 20.03 | 21.08 | 16.65 to 22.46 | dB | extracted, five blocks |
+| power-added efficiency, back-off | at 7 dBm output | 8.32 | 8.90 | 10.15 | 6.95 | % | extracted, five blocks |
+| drive for 7 dBm, back-off | available input | -4.08 | -2.37 | 0.34 | -4.63 to 0.93 | dBm | extracted, five blocks |
+| output power, back-off | 6 dBm available input | 8.62 | 9.88 | 10.69 | 8.82 to 10.24 | dBm | extracted, five blocks |
+| quiescent current, back-off | no drive, VDDPA and VDD18, codes 8 and 15 | | 5.33 | | 6.00 | mA | extracted, five blocks |
+| least stability factor mu | 0.1 to 6 GHz, both modes, codes 0, 8 and 15, no drive | 1.0145 | 1.0145 | | 1.0145 | | extracted, five blocks |
+| least mu, package at 0.5 and 1.5 times, link 1 ohm to open | 0.1 to 6 GHz | 1.0145 | 1.0145 | | 1.0145 | | extracted, five blocks |
+| the same from 0.5 GHz | 0.5 to 6 GHz, with ss_cold at 3.6 V and 1.89 V | 1.053 | 1.093 | | 1.037 | | extracted, five blocks |
+| largest abs(S22) | 0.1 to 6 GHz, every package and link | | | 0.986 | 0.986 | | extracted, five blocks |
+| settling after a mode edge | output envelope within 0.5 dB, 6 dBm drive | 54.7 | 62.9 | 88.1 | 82.3 | ns | extracted, five blocks |
+| detector error | 7 to 17 dBm, by the fixed law below, with mismatch | | 0.47 | 0.62 | | dB | extracted, five blocks |
+| detector error, nominal devices | 7 to 17 dBm, both modes, 200 ns levels | 0.15 | 0.42 | 0.53 | 1.07 | dB | extracted, five blocks |
+| thin-oxide stress | largest abs(Vgs) or abs(Vgd), 6 dBm drive | 1.61 | 1.69 | 1.75 | 1.77 | V | extracted, five blocks |
+| thin-oxide stress through mode edges | both edges and EN low, 6 dBm drive | 1.70 | 1.82 | 1.82 | 1.99 | V | extracted, five blocks |
+| thick-oxide Vgs | 6 dBm drive | 1.59 | 1.67 | 1.72 | 1.75 | V | extracted, five blocks |
+| class-A step error | codes 1, 2, 4, 8 and 15 against 1 mA a step | | 0.08 | 0.21 | 0.36 | mA | extracted, five blocks |
+| comparator hysteresis, low and high | share of the threshold, with mismatch | | | 2.80 and 0.61 | | % | extracted, five blocks |
+| self-test | 6 dBm drive, every corner and 8 mismatch samples at tt | PASS, RESULT 111 | | | PASS, RESULT 111 | | extracted, five blocks, sequencer cells from SPICE |
 
 ### Load mismatch
 
 Full mode at 6 dBm available input into a lossless 50 ohm line that ends in a load of VSWR 3:1
-or 10:1, eight load phases 45 degrees apart, at ff_cold (same run). Delivered power falls to
-16.8 to 19.1 dBm at 3:1 and 12.1 to 15.5 dBm at 10:1.
+or 10:1, eight load phases 45 degrees apart, at ff_cold (same run; extracted, five blocks).
+Delivered power falls to 16.8 to 19.0 dBm at 3:1 and 12.0 to 15.5 dBm at 10:1. The crossings
+column is the worst over the eight crossings, where one 3:1 load phase at ff, 85 C, 3.0 V with
+high resistors gave no figure (its record did not converge).
 
-| parameter | limit | VSWR 3:1 | VSWR 10:1 | unit |
-|---|---|---|---|---|
-| thin-oxide stress | 1.95 max | 1.66 | 1.71 | V |
-| MC's Vgs | 5.5 max | 1.65 | 1.68 | V |
-| MC's Vds | 10.5 max | 5.78 | 5.93 | V |
-| largest line that is not a harmonic of 1.9 GHz | -40 max | -81.4 | -81.6 | dBc |
+| parameter | limit | VSWR 3:1 | VSWR 10:1 | 3:1 and 10:1 at the crossings | unit |
+|---|---|---|---|---|---|
+| thin-oxide stress | 1.95 max | 1.67 | 1.72 | 1.83 and 1.86 | V |
+| MC's Vgs | 5.5 max | 1.65 | 1.69 | 1.83 and 1.88 | V |
+| MC's Vds | 10.5 max | 5.76 | 5.91 | 5.82 and 6.01 | V |
+| largest line that is not a harmonic of 1.9 GHz | -40 max | -83.1 | -84.7 | -83.4 and -75.3 | dBc |
 
 The specification's limits are 17 dBm, 25% and 8% at least for the output and efficiencies, mu
 of 1.0 at least, 200 ns of settling, 2 dB of detector error, 12 mA of back-off quiescent
 current and 1.95 V on a thin oxide. The small-signal gain row is a stretch goal of 16 dB.
 
 Figures that are not met yet are listed in signoff/pending and printed by CI. Back-off
-efficiency falls to 7.7% at the crossing of ss devices at 85 C with low resistors, and mu from
-0.5 GHz to 1.039 at the crossing of ff devices at -20 C with high resistors, both outside the
-four corners.
+efficiency misses 8% at three hot crossings with low resistors and capacitors (7.84% at ss,
+3.0 V; 6.95% at ss, 3.6 V; 7.44% at ff, 3.6 V), and the project's 9% at tt, ss_hot and ff_cold.
+The thin oxide through the mode edges reaches 1.99 V at ss, 85 C, 3.6 V with low resistors, and
+mu from 0.5 GHz 1.037 at ff, -20 C, 3.6 V with high resistors. These lie outside the four
+corners except the 9% margin.
 
 ## Control
 
