@@ -76,7 +76,9 @@ which rewrites this section for that part.
 | ff_m20_3v6_rhi | ff | 3.6 | 1.89 | -20 | high | fast and cold with the passives against the devices, for the most gain and mu |
 | ff_85_3v6_rlo | ff | 3.6 | 1.89 | 85 | low | fast and hot at the high supply, for back-off PAE |
 
-The figures below come from `make crossings` at commit 07babbe. It runs `signoff sim
+The figures below come from `make crossings` at commit 07babbe. The project row
+pae_backoff_margin of the next commit was added to the configuration while the long benches ran,
+before any backoff run started, so it is judged here on the same backoff runs. It runs `signoff sim
 build/crossings/birange_pa.toml BENCH --corner CROSSING --samples 0` for each of the benches
 top, vswr, osc, stab, pout, backoff, modestep, detector, detsettle, iq, bias and cmp at each
 crossing, on the extracted layout of the five drawn blocks (bpa_drv, bpa_out, bpa_bias, bpa_det
