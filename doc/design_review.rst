@@ -6,7 +6,7 @@ requirements and the plan. A second reading of the plan added cases S1 to S4. R1
 from the first whole circuit at tt, R13 to R17 from a review of the ground split, R18 from
 the first records at the corners, and R19 to R25 and the lesser points L1 to L3 from a review
 of the drawn core; O1 to O3 came from the runs over the whole operating range and the views
-that a user of the IP needs. Each row gives the failing case, its severity, the fix taken and the run that
+that a user of the IP needs, and O4 from power-up of the sequencer. Each row gives the failing case, its severity, the fix taken and the run that
 covers it.
 
 .. list-table::
@@ -276,3 +276,9 @@ covers it.
      - the lef check of each block's configuration in CI; `make views` at e908375 (24 Touchstone
        files and 4 parameter files, each read back), tests/test_write_lef.py and
        tests/test_views.py.
+   * - O4
+     - The sequencer wakes in FULL with step_en high, TEST and EN low, CLK stopped: the amplifier
+       is enabled against its pin until clocks clear the state.
+     - low
+     - TEST low selects the pins by itself.
+     - row seq_wake (seqwake bench, 320 cases) in CI.

@@ -19,11 +19,15 @@ set_output_delay -max 15.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
 # Bound the asynchronous inputs
-# TEST, CLO and CHI feed only the first synchroniser flops, so no hold check applies to them. A
+# TEST, CLO and CHI feed the first synchroniser flops, so no hold check applies to them. A
 # maximum delay that ignores the clock tree keeps their wires short.
 set_input_delay 0.0 -clock clk [get_ports {test clo chi}]
 set_false_path -hold -from [get_ports {test clo chi}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {test clo chi}]
+
+# TEST also selects the pins for en_pa and mode_pa without a clock. It is a static test-mode
+# input, so that path has no clock to be timed against.
+set_false_path -from [get_ports test] -to [get_ports {en_pa mode_pa}]
 
 # Derate cells and nets by 5%
 set_timing_derate -early 0.95

@@ -36,6 +36,7 @@ module bpa_seq (
     logic [1:0] sampled;
     logic       window_ok;
     logic       sample_now;
+    logic       to_pins;
 
     // Synchronise the pins
     always_ff @(posedge clk) begin
@@ -122,8 +123,11 @@ module bpa_seq (
         end
     end
 
-    // Hand EN and MODE to the pins when idle
-    assign en_pa   = (step == IDLE) ? en_pin : step_en;
-    assign mode_pa = (step == IDLE) ? mode_pin : step_mode;
+    // Hand EN and MODE to the pins while TEST is low or the sequence is idle
+    // The TEST pin itself selects the pins, because the registers wake in any state and are
+    // cleared only by clocks. Raising TEST leaves the select high until the sequence leaves IDLE.
+    assign to_pins = !test || (step == IDLE);
+    assign en_pa   = to_pins ? en_pin : step_en;
+    assign mode_pa = to_pins ? mode_pin : step_mode;
 
 endmodule

@@ -169,7 +169,8 @@ either edge.
 
 ## Self-test
 
-While TEST is low, the sequencer passes EN and MODE from the pins to the amplifier. When TEST
+While TEST is low, the sequencer passes EN and MODE from the pins to the amplifier, with or
+without a clock and from any power-up state of its registers. When TEST
 rises, it synchronises TEST, CLO and CHI through two flops and runs three steps of 6 clocks each.
 At the end of each step it samples the window of the comparators.
 
@@ -181,7 +182,8 @@ At the end of each step it samples the window of the comparators.
 
 PASS is the AND of the three bits. PASS and RESULT are valid 32 clocks (2.3 us) after TEST
 rises and hold until TEST falls. The amplifier stays disabled from the end of FULL until TEST
-falls. TEST low clears the sequence within 3 clocks and hands EN and MODE back to the pins.
+falls. TEST low hands EN and MODE back to the pins at once and clears the sequence within
+3 clocks.
 The drive must be 6 dBm at 1.9 GHz during the test. The thresholds sit at about 65 mV and
 379 mV of reading at tt with IREF of 10 uA, and they scale with IREF. The back-off reading sits
 10 dB above the low threshold and 5 dB under the high one, and the full-mode reading 5 dB above
@@ -329,7 +331,8 @@ of which 21 are flip-flops), then times the routed design with OpenSTA at the sl
 uncertainty. EN and MODE are taken to come from baseband logic on the same reference, 0 to
 20 ns after CLK, and every output has a budget of 0 to 15 ns and a 20 fF load. TEST, CLO and
 CHI are asynchronous, so they have no hold check, and their paths to the first synchroniser
-flops are bounded to 5 ns.
+flops are bounded to 5 ns. TEST also selects the pins for EN and MODE without a clock, and
+that path is not timed.
 
 | figure | value | run |
 |---|---|---|

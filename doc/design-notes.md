@@ -650,8 +650,15 @@ full-mode output stayed 17.72 dBm, and at ss_cold mu_margin stayed 1.068 and 1.0
 ## Sequencer flow
 
 - **Yosys recodes the step register to one-hot** and drops the DONE bit, so the binary encoding
-  of the RTL is not the one built. The select of the EN and MODE pass-through is still a single
-  flop output, so it stays free of glitches.
+  of the RTL is not the one built. The select of the EN and MODE pass-through is the IDLE flop's
+  output ORed with the TEST pin, so it stays free of glitches.
+- **The pass-through rested on an unreset register.** Its select was the IDLE state alone, and
+  only clocks with TEST low clear the registers. Woken in FULL with step_en high, TEST and EN low
+  and CLK stopped, the sequencer enabled the amplifier against its pin for as long as the clock
+  stayed stopped, and for 3 clocks (217 ns) once it ran. The reset test counts only unknown
+  outputs and the self-checking bench starts from a cleared sequencer, so neither saw it. TEST
+  low now selects the pins by itself. The seqwake bench, which wakes the registers in each of the
+  eight state codes, read 138 wrong cases of 320 before and none after.
 - **The stock flow buffers every signal port** with clkdlybuf4s15_1 (about 0.33 ns at the slow
   corner), which costs nothing at 72 ns.
 - **The flow's SPEF comes from the platform's nominal extraction rules**, and the clock tree's
