@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 BUILD    := build
 CONFIG   := signoff/birange_pa.toml
-BENCHES  := pout backoff stab modestep detector iq vswr osc bias cmp top model seqreset seqwake seqbench flow
+BENCHES  := pout backoff stab modestep enrise detector iq vswr osc bias cmp top model seqreset seqwake seqbench flow
 CORNER_NAMES := tt ss_hot ss_cold ff_cold
 comma    := ,
 space    := $(subst ,, )
@@ -134,7 +134,7 @@ endif
 # of doc/corner-tables.md from signoff's tables. The long benches come first. CROSSING_RUNS
 # puts the run folders elsewhere.
 CROSSINGS        = $(shell python3 benches/crossings.py names)
-CROSSING_BENCHES = top vswr osc stab pout backoff modestep detector detsettle iq bias cmp
+CROSSING_BENCHES = top vswr osc stab pout backoff modestep enrise detector detsettle iq bias cmp
 CROSSING_DIR     := $(BUILD)/crossings
 CROSSING_RUNS    ?= $(CROSSING_DIR)
 given             = $(if $(filter command line environment,$(origin $(1))), $(1)="$($(1))")

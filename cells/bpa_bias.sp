@@ -135,7 +135,7 @@ xdac_base_5 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 
 xdac_base_6 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
 xdac_base_7 dac_base pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
 xcasc_base sw_base pb18_cas dac_base vdd18 sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xsw_base vga full_n sw_base vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xsw_base vga base_n sw_base vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * bit0: 1 unit
 xdac_bit0_0 dac_bit0 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
 xdac_bit0_1 dac_bit0 pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=5.46 l=0.5 nf=1 ad=1.583 as=1.583 pd=11.5 ps=11.5
@@ -227,14 +227,34 @@ xsw_drv_bo ibdrv bod_n sw_drv_bo vdd18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 a
 * driver leg select
 * The full-mode leg takes over only when the delayed copy of full has risen too,
 * so the drive grows after gB's bias has followed vgb up. Its release is immediate.
+* The back-off leg waits for rdy, so that with the carrier on at EN the drive
+* grows only after MA conducts and has pulled X down from its idle level near
+* vcas less a threshold. Driven earlier, gB swings below ground under a high X.
 xfd_p1 fd_n full vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfd_p2 fd_n dly vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfd_n1 fd_n full fd_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfd_n2 fd_s dly vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbod_p1 bod_n en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbod_p1 bod_n rdy vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbod_p2 bod_n fd_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbod_n1 bod_n en bod_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbod_n1 bod_n rdy bod_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbod_n2 bod_s fd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* class-A ready, one MA finger against 5 uA
+* rdy rises once MA carries about 0.5 mA, a quarter of its back-off current, at
+* any corner, because the finger follows vga as MA does.
+xrdy_rep rdy_n vga vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrdy_pull rdy_n pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2.73 l=0.5 nf=1 ad=0.79 as=0.79 pd=6.3 ps=6.3
+xinv_rdy_p rdy rdy_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv_rdy_n rdy rdy_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* base leg select, full mode or back-off until rdy
+* The base leg joins the back-off leg while vga comes up from EN, so the drive
+* starts sooner than on the back-off leg's 40 uA alone.
+xbase_p1 base_ps full vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbase_p2 base_n en base_ps vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbase_p3 base_n rdy_n base_ps vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbase_n1 base_n full vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbase_n2 base_n en base_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbase_n3 base_ns rdy_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd_ibdrv ibdrv en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * driver gate bias, 45 uA

@@ -6,7 +6,8 @@ requirements and the plan. A second reading of the plan added cases S1 to S4. R1
 from the first whole circuit at tt, R13 to R17 from a review of the ground split, R18 from
 the first records at the corners, and R19 to R25 and the lesser points L1 to L3 from a review
 of the drawn core; O1 to O3 came from the runs over the whole operating range and the views
-that a user of the IP needs, and O4 from power-up of the sequencer. Each row gives the failing case, its severity, the fix taken and the run that
+that a user of the IP needs, O4 from power-up of the sequencer and O5 from enabling the
+amplifier with the carrier on. Each row gives the failing case, its severity, the fix taken and the run that
 covers it.
 
 .. list-table::
@@ -281,4 +282,10 @@ covers it.
        is enabled against its pin until clocks clear the state.
      - low
      - TEST low selects the pins by itself.
-     - row seq_wake (seqwake bench, 320 cases) in CI.
+     - row seq_wake in CI.
+   * - O5
+     - EN rises in back-off with the drive on: the driver starts before MA pulls X down, and MB's
+       Vgd reaches 1.98 V.
+     - medium
+     - The driver waits for MA at 0.5 mA (a one-finger copy); the base leg speeds vga meanwhile.
+     - row oxide_thin_en_rise in CI.

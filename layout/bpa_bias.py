@@ -314,6 +314,7 @@ def pulldown_row():
         fet("nfet", 5, 0.15, alternate("vss", "vgd", 4), "gd_g"),
         fet("nfet", 5, 0.15, alternate("vss", "cas_low", 16), "cas_low"),
         fet("nfet", 5, 0.15, alternate("vss", "casd_low", 4), "casd_low"),
+        fet("nfet", 2.5, 0.15, ["vss", "rdy_n"], "vga"),
         substrate_tap(),
     ]
 
@@ -324,7 +325,7 @@ def decode_n_row():
     logic.append(fet("nfet", 1, 0.15, ["vss", "mode_n"], "mode"))
     stacks = [("full_n", "nand_full_s", "en", "mode"), ("bo_n", "nand_bo_s", "en", "mode_n")]
     stacks += [(f"bit{k}_n", f"nand_bit{k}_s", "full", f"b{k}") for k in range(4)]
-    stacks += [("fd_n", "fd_s", "full", "dly"), ("bod_n", "bod_s", "en", "fd_n")]
+    stacks += [("fd_n", "fd_s", "full", "dly"), ("bod_n", "bod_s", "rdy", "fd_n")]
     for out, middle, top, bottom in stacks:
         logic.append(fet("nfet", 2, 0.15, [out, middle], top))
         logic.append(fet("nfet", 2, 0.15, [middle, "vss"], bottom))
@@ -332,6 +333,10 @@ def decode_n_row():
         logic.append(fet("nfet", 1, 0.15, ["vss", out], gate))
     logic.append(fet("nfet", 1, 0.15, ["vss", "gb_off"], "full"))
     logic.append(fet("nfet", 1, 0.15, ["gb_off", "vss"], "dly"))
+    logic.append(fet("nfet", 1, 0.15, ["vss", "rdy"], "rdy_n"))
+    logic.append(fet("nfet", 1, 0.15, ["vss", "base_n"], "full"))
+    logic.append(fet("nfet", 2, 0.15, ["base_n", "base_ns"], "en"))
+    logic.append(fet("nfet", 2, 0.15, ["base_ns", "vss"], "rdy_n"))
     logic.append(substrate_tap())
     return logic
 
@@ -342,13 +347,17 @@ def decode_p_row():
                       ("dly", "dly_n")):
         logic.append(fet("pfet", 2, 0.15, ["vdd18", out], gate, well="vdd18"))
     pairs = [("full_n", "en", "mode"), ("bo_n", "en", "mode_n"), ("fd_n", "full", "dly"),
-             ("bod_n", "en", "fd_n")]
+             ("bod_n", "rdy", "fd_n")]
     pairs += [(f"bit{k}_n", "full", f"b{k}") for k in range(4)]
     for out, first, second in pairs:
         logic.append(fet("pfet", 2, 0.15, ["vdd18", out], first, well="vdd18"))
         logic.append(fet("pfet", 2, 0.15, [out, "vdd18"], second, well="vdd18"))
     logic.append(fet("pfet", 4, 0.15, ["vdd18", "nor_gb_s"], "full", well="vdd18"))
     logic.append(fet("pfet", 4, 0.15, ["nor_gb_s", "gb_off"], "dly", well="vdd18"))
+    logic.append(fet("pfet", 2, 0.15, ["vdd18", "rdy"], "rdy_n", well="vdd18"))
+    logic.append(fet("pfet", 4, 0.15, ["vdd18", "base_ps"], "full", well="vdd18"))
+    logic.append(fet("pfet", 4, 0.15, ["base_ps", "base_n"], "en", well="vdd18"))
+    logic.append(fet("pfet", 4, 0.15, ["base_n", "base_ps"], "rdy_n", well="vdd18"))
     logic.append(well_tap("vdd18"))
     return logic
 
@@ -357,7 +366,7 @@ def switch_row():
     switches = [well_tap("vdd18", gap=0.0)]
     for w, fingers, source, drain, gate in (
             (2, 1, "p18_switch", "pb18", "vss"), (2, 1, "ppt_switch", "ppt", "vss"),
-            (8, 2, "sw_base", "vga", "full_n"), (4, 1, "sw_bit0", "vga", "bit0_n"),
+            (8, 2, "sw_base", "vga", "base_n"), (4, 1, "sw_bit0", "vga", "bit0_n"),
             (8, 1, "sw_bit1", "vga", "bit1_n"), (8, 2, "sw_bit2", "vga", "bit2_n"),
             (8, 4, "sw_bit3", "vga", "bit3_n"), (8, 1, "sw_bo", "vga", "bo_n"),
             (4, 1, "sw_gb", "vgb", "gb_off"), (8, 1, "sw_drv_full", "ibdrv", "fd_n"),
@@ -406,6 +415,7 @@ def mirror_row():
             (9.68, 5, "drv_full", "ppt"), (6.775, 4, "drv_bo", "ppt")):
         mirror.append(fet("pfet", w, 0.5, alternate("vdd18", drain, fingers), gate, well="vdd18"))
     mirror.append(fet("pfet", 4, 2, ["vdd18", "vbp"], "vbp", well="vdd18"))
+    mirror.append(fet("pfet", 2.73, 0.5, ["vdd18", "rdy_n"], "pb18", well="vdd18"))
     mirror.append(well_tap("vdd18"))
     return mirror
 
@@ -472,18 +482,19 @@ CHANNELS = {
     "ptat": ("ppt", "pt_a", "pt_s", "vss"),
     "sinks": ("pt_a", "cas_gate", "iref", "npt", "pb18", "pb18_cas", "sink_casd_c", "sink_ppa_c",
               "vbp", "vss"),
-    "pulldowns": ("iref", "cas_low", "casd_low", "ibdrv", "vbn", "vga", "vgb", "vgd", "vss"),
+    "pulldowns": ("iref", "cas_low", "casd_low", "ibdrv", "vbn", "vga", "vgb", "vgd", "rdy_n", "vss"),
     "decode_n": ("gd_g", "en_n", "gb_off", "bit0_n", "bit1_n", "bit2_n", "bit3_n", "bo_n", "bod_n",
                  "bod_s", "dly", "dly_n", "fd_n", "fd_s", "full", "full_n", "mode_n", "nand_bit0_s",
-                 "nand_bit1_s", "nand_bit2_s", "nand_bit3_s", "nand_bo_s", "nand_full_s", "vss"),
+                 "nand_bit1_s", "nand_bit2_s", "nand_bit3_s", "nand_bo_s", "nand_full_s", "rdy",
+                 "base_n", "base_ns", "vga", "vss"),
     "decode_p": ("b0", "b1", "b2", "b3", "dly_rc", "en", "mode", "dly", "dly_n", "fd_n", "full",
                  "mode_n", "full_n", "bit0_n", "bit1_n", "bit2_n", "bit3_n", "bo_n", "bod_n",
-                 "en_n", "gb_off", "nor_gb_s", "vdd18"),
-    "switches": ("b0", "b1", "b2", "b3", "dly", "dly_n", "dly_rc", "en", "fd_n", "full", "full_n",
-                 "mode", "mode_n", "ibdrv", "p18_switch", "pb18", "ppt", "ppt_switch", "sw_base",
-                 "sw_bit0", "sw_bit1", "sw_bit2", "sw_bit3", "sw_bo", "sw_drv_bo", "sw_drv_full",
-                 "sw_gb", "vga", "vgb", "vdd18"),
-    "cascodes": ("vss", "bit0_n", "bit1_n", "bit2_n", "bit3_n", "bo_n", "bod_n", "fd_n", "full_n",
+                 "en_n", "gb_off", "nor_gb_s", "rdy_n", "rdy", "base_n", "base_ps", "vdd18"),
+    "switches": ("b0", "b1", "b2", "b3", "dly", "dly_n", "dly_rc", "en", "rdy", "rdy_n", "fd_n", "full",
+                 "full_n", "mode", "mode_n", "ibdrv", "p18_switch", "pb18", "ppt", "ppt_switch",
+                 "sw_base", "sw_bit0", "sw_bit1", "sw_bit2", "sw_bit3", "sw_bo", "sw_drv_bo",
+                 "sw_drv_full", "sw_gb", "vga", "vgb", "vdd18"),
+    "cascodes": ("vss", "bit0_n", "bit1_n", "bit2_n", "bit3_n", "bo_n", "bod_n", "fd_n", "base_n",
                  "gb_off", "dac_base", "dac_bit0", "dac_bit1", "dac_bit2", "dac_bit3", "dac_bo",
                  "drv_bo", "drv_full", "gb_leg", "npt", "npt_drain", "p18_drain", "p18_switch",
                  "ppt_drain", "ppt_switch", "pt_a", "pt_drain", "sw_base", "sw_bit0", "sw_bit1",
@@ -491,7 +502,7 @@ CHANNELS = {
                  "vbn_drain", "vdd18"),
     "mirror": ("pb18_cas", "dac_base", "dac_bit0", "dac_bit1", "dac_bit2", "dac_bit3", "dac_bo",
                "drv_bo", "drv_full", "gb_leg", "npt_drain", "p18_drain", "pcas_top", "ppt_drain",
-               "pt_drain", "vbn_drain", "vbp", "vgd", "vdd18"),
+               "pt_drain", "vbn_drain", "vbp", "vgd", "rdy_n", "vdd18"),
     "thick": ("pb18", "ppt", "cas_mid", "cas_top", "casd_gate", "casd_mid", "casd_top", "pbpa",
               "rep_x", "sink_casd_c", "sink_ppa_c", "vga", "vss"),
     "vddpa": ("vdd18", "vcas_rep", "vga", "cas_gate", "cas_top", "casd_gate", "casd_top", "pbpa",
@@ -521,7 +532,7 @@ RISERS = {
     "en": 31.45, "mode": 0.85, "b0": 33.0, "b1": 50.05, "b2": 50.75, "b3": 51.45, "en_n": 1.55,
     "mode_n": 2.3, "full": 22.15, "full_n": 3.05, "bit0_n": 8.0, "bit1_n": 7.25, "bit2_n": 30.05,
     "bit3_n": 23.65, "bo_n": 8.7, "fd_n": 30.75, "bod_n": 24.35, "dly_rc": 22.95, "dly": 33.9,
-    "dly_n": 32.3, "gb_off": 34.85,
+    "dly_n": 32.3, "gb_off": 34.85, "rdy": 40.0, "base_n": 59.5,
     # DAC and driver legs
     "dac_base": 9.5, "dac_bit0": 24.95, "dac_bit1": 8.3, "dac_bit2": 29.25, "dac_bit3": 30.45,
     "dac_bo": 35.65, "gb_leg": 34.4, "drv_full": 58.45, "drv_bo": 55.5, "sw_base": 40.55,
@@ -529,6 +540,7 @@ RISERS = {
     "sw_gb": 32.8, "sw_drv_full": 43.5, "sw_drv_bo": 49.9,
     # outputs and their replicas
     "vga": 13.4, "vgb": 26.55, "vgd": 46.0, "gd_g": 28.05, "ibdrv": 16.0, "vcas_rep": 15.0,
+    "rdy_n": 62.5,
     # cascode stacks
     "pbpa": 18.4, "sink_ppa_c": 10.7, "sink_casd_c": 54.3, "cas_gate": 41.9, "cas_top": 12.2,
     "cas_mid": 31.4, "cas_low": 48.05, "vcas": 16.4, "casd_gate": 80.4, "casd_top": 17.2,

@@ -208,6 +208,22 @@ modestep on the tree of 6979d7d).
   instead of 10.5 uA. The reference's sink now has 4.2 um fingers (21/20 of the other sinks), so
   the reference takes 10.5 uA and each unit the reference's own current. The step error at tt is
   0.08 mA, code 15 gives 19.7 mA and back-off 2.49 mA (bias bench at f079816, extracted bias).
+- **MB's thin oxide went over its rating when EN rose in back-off with the carrier on.** With EN
+  low, X rests near vcas less a threshold (1.70 V at tt). The back-off driver leg came up within
+  25 ns of EN, while vga took over 100 ns to charge its 1 pF, gA and CcA from the 40 uA back-off
+  leg, so gB swung below ground under a high X. The enrise bench read MB's Vgd at 1.977 V at tt
+  (extracted) and 2.069 V at ss, 85 C, 3.6 V with high R and C (schematic bias). modestep starts
+  in full mode with EN high, so no bench raised EN with the drive on. The back-off driver leg now waits
+  for rdy, a one-finger copy of MA against 5 uA that rises once MA carries about 0.5 mA. With
+  the gate alone the output arrived 194 ns after the edge at tt and not within 300 ns at the
+  slow corners, against 164 ns at tt and 194 ns at ss_cold before (schematic bias). The DAC's
+  base leg therefore joins the back-off leg until rdy, and the output now arrives after 104 to
+  151 ns. EN rising reads 1.67 to 1.80 V at the four corners and 1.92 V at tt and at ss with
+  high R and C, both at 85 C and 3.6 V, where the peak is the settled back-off swing at 7 dBm
+  of drive (enrise bench, extracted). EN rising in full mode, where the change does not act,
+  gave at most 1.73 V at tt, ss_hot and ff_cold (schematic bias). Back-off PAE at the hot 3.6 V
+  crossings with low R and C moved by under 0.002 points and the mode-edge stress at ss, 85 C,
+  3.6 V from 1.994 to 1.990 V.
 
 ## Detector and comparator
 
