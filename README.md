@@ -36,12 +36,13 @@ at that corner; the detector figures are the worst of 16 mismatch samples at eac
 the self-test also ran with 8 mismatch samples at tt. A dash is a corner that the row does not
 name. The last column is the worst over the eight crossings of the specification's range that
 `make crossings` ran at 07babbe (the same design, corner tables, Crossings), without mismatch.
+The back-off PAE note also counts `signoff sim backoff` at 588918d at 85 C and 3.6 V.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | crossings |
 |---|---|---|---|---|---|---|
 | full-mode output at 6 dBm available input, dBm | 17 min | 18.92 | 17.64 | 18.35 | 19.84 | 17.52 |
 | full-mode PAE, % | 25 min | 40.1 | 35.8 | 40.3 | 42.8 | 35.4 |
-| back-off PAE at 7 dBm output, % | 8 min | 8.90 | 8.32 | 10.15 | 8.74 | 6.95 (missed at three) |
+| back-off PAE at 7 dBm output, % | 8 min | 8.90 | 8.32 | 10.15 | 8.74 | 6.95 (missed at 85 C and 3.6 V with tt, ss and ff devices, and at ss, 85 C, 3.0 V, low R) |
 | least mu, full mode, codes 0, 8 and 15, 0.1 to 6 GHz | 1.0 min | 1.0145 | 1.0145 | 1.0145 | 1.0145 | 1.0145 |
 | least mu, back-off | 1.0 min | 1.0146 | 1.0146 | 1.0146 | 1.0146 | 1.0146 |
 | settling after a mode edge, ns | 200 max | 62.9 | 88.1 | 74.7 | 54.7 | 82.3 |

@@ -207,3 +207,27 @@ The hot ff crossing now meets back-off PAE. The hot ss crossing with low resisto
 8%, and the cold ff crossing with high resistors holds mu above 1.0 but misses the project's margin
 of 1.05 in the band. Both stay in signoff/pending.
 
+### Runs at 85 C and 3.6 V
+
+These crossings ran beside `make crossings`, with `signoff sim` of the backoff and enrise
+benches at 588918d and a scratch copy of signoff/birange_pa.toml that adds them as corners
+(VDDPA 3.6 V, vdd18 1.89 V, 85 C), on the extracted layout of the five drawn blocks without
+mismatch. The enrise columns are the largest thin-oxide stress in the 300 ns after EN rises in
+back-off with 6 and 7 dBm of drive on, and the time until the output is within 0.5 dB of its
+final value.
+
+| devices | resistors and capacitors | back-off PAE, % | EN rising, 6 and 7 dBm, V | output arrives, ns |
+|---|---|---|---|---|
+| tt | typical | 7.61 missed | 1.905 and 1.923 | 127 |
+| tt | low | 7.30 missed | 1.922 and 1.943 | 107 |
+| ss | high | 7.44 missed | 1.905 and 1.919 | 149 |
+| ss | low | 6.95 missed | 1.946 and 1.966 missed | 107 |
+| ff | high | 7.86 missed | 1.830 and 1.847 | 149 |
+| ff | low | 7.44 missed | 1.875 and 1.897 | 106 |
+
+Back-off PAE misses 8% at 85 C and 3.6 V with tt, ss and ff devices and either passive
+corner, so the miss belongs to the hot, high-supply corner of the range and not to low
+resistors. At every one of these crossings the largest stress after EN rises is the settled
+back-off swing at that drive, not the edge. With ss devices and low resistors and capacitors
+it reaches 1.966 V at 7 dBm. Both stay in signoff/pending.
+

@@ -148,8 +148,10 @@ of 1.0 at least, 200 ns of settling, 2 dB of detector error, 12 mA of back-off q
 current and 1.95 V on a thin oxide. The small-signal gain row is a stretch goal of 16 dB.
 
 Figures that are not met yet are listed in signoff/pending and printed by CI. Back-off
-efficiency misses 8% at three hot crossings with low resistors and capacitors (7.84% at ss,
-3.0 V; 6.95% at ss, 3.6 V; 7.44% at ff, 3.6 V), and the project's 9% at tt, ss_hot and ff_cold.
+efficiency misses 8% at 85 C and 3.6 V with every device and passive corner run there,
+including tt devices (7.61%) and ss devices with high resistors and capacitors (7.44%), down to
+6.95% with ss devices and low ones. It also misses at ss, 85 C, 3.0 V with low resistors and
+capacitors (7.84%), and the project's 9% at tt, ss_hot and ff_cold.
 The thin oxide through the mode edges reaches 1.99 V at ss, 85 C, 3.6 V with low resistors, and
 mu from 0.5 GHz 1.037 at ff, -20 C, 3.6 V with high resistors. These lie outside the four
 corners except the 9% margin.
