@@ -36,11 +36,11 @@ rsrc src rfsrc 50
 .control
 set num_threads=1
 option method=gear
-save v(vss) v(vsspa) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs) v(xdut.vga) v(xdut.ibdrv)
+save v(vss) v(vsspa) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs) v(xdut.vga)
 tran 10p 320n 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata enrise.dat v(vss) v(vsspa) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs) v(xdut.vga) v(xdut.ibdrv)
+wrdata enrise.dat v(vss) v(vsspa) v(load) v(xdut.xout.ga) v(xdut.xout.gb) v(xdut.xout.x) v(xdut.xdrv.g1) v(xdut.xdrv.s1) v(xdut.xdrv.n1) v(xdut.xdrv.gs) v(xdut.vga)
 .endc
 .end
