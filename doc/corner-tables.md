@@ -76,63 +76,67 @@ which rewrites this section for that part.
 | ff_m20_3v6_rhi | ff | 3.6 | 1.89 | -20 | high | fast and cold with the passives against the devices, for the most gain and mu |
 | ff_85_3v6_rlo | ff | 3.6 | 1.89 | 85 | low | fast and hot at the high supply, for back-off PAE |
 
-The figures below come from `make crossings` at commit 07babbe. The project row
-pae_backoff_margin of the next commit was added to the configuration while the long benches ran,
-before any backoff run started, so it is judged here on the same backoff runs. It runs `signoff sim
+The figures below come from `make crossings` at commit 64efa61. It runs `signoff sim
 build/crossings/birange_pa.toml BENCH --corner CROSSING --samples 0` for each of the benches
-top, vswr, osc, stab, pout, backoff, modestep, detector, detsettle, iq, bias and cmp at each
-crossing, on the extracted layout of the five drawn blocks (bpa_drv, bpa_out, bpa_bias, bpa_det
-and bpa_cmp) with no mismatch samples. Each cell is the worst figure of the row at that crossing
-with signoff's verdict, both read from the run's spec/table.md.
+top, vswr, osc, stab, pout, backoff, modestep, enrise, detector, detsettle, iq, bias and cmp at
+each crossing, on the extracted layout of the five drawn blocks (bpa_drv, bpa_out, bpa_bias,
+bpa_det and bpa_cmp) with no mismatch samples. Each cell is the worst figure of the row at that
+crossing with signoff's verdict, both read from the run's spec/table.md.
 
 | row | limit | unit | ss_m20_3v6_rhi | ss_m20_3v0_rlo | ss_85_3v0_rlo | ss_85_3v6_rlo | ff_85_3v0_rlo | ff_85_3v0_rhi | ff_m20_3v6_rhi | ff_85_3v6_rlo |
 |---|---|---|---|---|---|---|---|---|---|---|
 | pout_full | at least 17 | dBm | 19.735 met | 18.487 met | 17.569 met | 18.808 met | 17.518 met | 17.645 met | 19.682 met | 18.726 met |
-| pae_full | at least 25 | % | 41.805 met | 40.481 met | 35.425 met | 36.324 met | 36.224 met | 36.797 met | 42.283 met | 36.774 met |
-| pae_backoff | at least 8 | % | 8.7143 met | 9.754 met | 7.8397 missed | 6.9527 missed | 8.337 met | 8.7392 met | 9.0092 met | 7.4413 missed |
+| pae_full | at least 25 | % | 41.802 met | 40.478 met | 35.423 met | 36.322 met | 36.221 met | 36.795 met | 42.28 met | 36.771 met |
+| pae_backoff | at least 8 | % | 8.7121 met | 9.7516 met | 7.838 missed | 6.9513 missed | 8.3354 met | 8.7374 met | 9.0071 met | 7.4398 missed |
 | mu_full | at least 1 |  | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met |
 | mu_backoff | at least 1 |  | 1.0146 met | 1.0146 met | 1.0146 met | 1.0146 met | 1.0146 met | 1.0146 met | 1.0146 met | 1.0146 met |
-| mode_settle | at most 200 | ns | 76.084 met | 55.55 met | 59.228 met | 58.376 met | 53.343 met | 82.337 met | 75.063 met | 52.772 met |
-| iq_backoff | at most 12 | mA | 5.0468 met | 5.3881 met | 5.8219 met | 6.0025 met | 5.5825 met | 5.148 met | 4.7759 met | 5.8193 met |
-| oxide_thin | at most 1.95 | V | 1.7108 met | 1.7158 met | 1.7414 met | 1.7685 met | 1.5792 met | 1.5924 met | 1.5717 met | 1.6914 met |
+| mode_settle | at most 200 | ns | 76.106 met | 55.541 met | 59.243 met | 58.388 met | 53.355 met | 82.337 met | 75.2 met | 52.849 met |
+| iq_backoff | at most 12 | mA | 5.0538 met | 5.395 met | 5.8285 met | 6.0092 met | 5.5892 met | 5.1547 met | 4.7831 met | 5.8262 met |
+| oxide_thin | at most 1.95 | V | 1.7108 met | 1.7158 met | 1.7414 met | 1.7685 met | 1.5792 met | 1.5924 met | 1.5717 met | 1.6913 met |
 | oxide_thick | at most 5.5 | V | 1.745 met | 1.7521 met | 1.7152 met | 1.7365 met | 1.5465 met | 1.5454 met | 1.5643 met | 1.5655 met |
 | gain_band | at least 16 | dB | 21.023 met (stretch) | 19.129 met (stretch) | 16.651 met (stretch) | 17.121 met (stretch) | 16.737 met (stretch) | 18.09 met (stretch) | 21.919 met (stretch) | 17.472 met (stretch) |
-| selftest_tt | at least 1 |  | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic |
-| selftest | at least 1 |  | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic |
-| oxide_thin_edges | at most 1.95 | V | 1.7587 met | 1.7494 met | 1.8617 met | 1.9936 missed | 1.776 met | 1.7118 met | 1.674 met | 1.9054 met |
+| selftest_tt | at least 1 |  | - not measured | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic |
+| selftest | at least 1 |  | - not measured | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic | 1 met on the schematic |
+| oxide_thin_edges | at most 1.95 | V | 1.7552 met | 1.7491 met | 1.8582 met | 1.9902 missed | 1.7734 met | 1.7092 met | 1.6711 met | 1.9021 met |
+| oxide_thin_en_rise | at most 1.95 | V | 1.7471 met | 1.7347 met | 1.8562 met | 1.9663 missed | 1.789 met | 1.7306 met | 1.6355 met | 1.8971 met |
 | mu_robust | at least 1 |  | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met |
 | mu_robust_cold_high_supply | at least 1 |  | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met | 1.0145 met |
-| pae_backoff_margin | at least 9 | % | 8.7143 missed | 9.754 met | 7.8397 missed | 6.9527 missed | 8.337 missed | 8.7392 missed | 9.0092 met | 7.4413 missed |
+| pae_backoff_margin | at least 9 | % | 8.7121 missed | 9.7516 met | 7.838 missed | 6.9513 missed | 8.3354 missed | 8.7374 missed | 9.0071 met | 7.4398 missed |
 | mu_margin | at least 1.05 |  | 1.0528 met | 1.1007 met | 1.1208 met | 1.1147 met | 1.0926 met | 1.0796 met | 1.037 missed | 1.0874 met |
-| mu_margin_cold_high_supply | at least 1.05 |  | 1.0528 met | 1.0873 met | 1.1147 met | 1.1147 met | 1.0874 met | 1.0747 met | 1.037 missed | 1.0874 met |
-| pout_settled | at most 0.02 | dB | 0.011371 met | 0.0018345 met | 0.0040689 met | 0.0049287 met | 0.0040975 met | 0.013761 met | 0.011774 met | 0.0051221 met |
-| pout_current_settled | at most 0.5 | % | 0.18331 met | 0.037059 met | 0.062365 met | 0.060521 met | 0.060438 met | 0.21624 met | 0.1739 met | 0.062083 met |
-| backoff_settled | at most 0.02 | dB | 0.0082892 met | 0.037188 missed | 0.0090711 met | 0.0098837 met | 0.0067845 met | 0.019751 met | 0.012421 met | 0.0055263 met |
-| backoff_current_settled | at most 0.5 | % | 0.081231 met | 0.23236 met | 0.30544 met | 0.3065 met | 0.045685 met | 0.19929 met | 0.12201 met | 0.037948 met |
+| mu_margin_cold_high_supply | at least 1.05 |  | 1.0528 met | 1.0872 met | 1.1147 met | 1.1147 met | 1.0874 met | 1.0747 met | 1.037 missed | 1.0874 met |
+| pout_settled | at most 0.02 | dB | 0.011279 met | 0.0018837 met | 0.0040094 met | 0.0050326 met | 0.0041497 met | 0.013459 met | 0.011813 met | 0.005125 met |
+| pout_current_settled | at most 0.5 | % | 0.182 met | 0.037681 met | 0.061732 met | 0.061743 met | 0.061198 met | 0.21065 met | 0.17444 met | 0.062082 met |
+| backoff_settled | at most 0.02 | dB | 0.0082784 met | 0.035062 missed | 0.0091423 met | 0.0099855 met | 0.0050292 met | 0.019733 met | 0.012406 met | 0.0054142 met |
+| backoff_current_settled | at most 0.5 | % | 0.081112 met | 0.23222 met | 0.30422 met | 0.30531 met | 0.036941 met | 0.19911 met | 0.12185 met | 0.03748 met |
 | detector_settled | at most 0 |  | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| det_error_settled | at most 2 | dB | 0.25277 met | 0.48676 met | 1.054 met | 0.99348 met | 1.0668 met | 0.54416 met | 0.24231 met | 1.0052 met |
-| iq_backoff_code15 | at most 12 | mA | 5.0468 met | 5.3881 met | 5.8219 met | 6.0025 met | 5.5825 met | 5.148 met | 4.7759 met | 5.8193 met |
-| dac_steps | at most 0.5 | mA | 0.26036 met | 0.14515 met | 0.1842 met | 0.36385 met | 0.13699 met | 0.17871 met | 0.13854 met | 0.22246 met |
-| vswr3_oxide_thin | at most 1.95 | V | 1.7668 met | 1.7686 met | 1.7827 met | 1.8263 met | 1.626 met | - not measured | 1.6338 met | 1.7681 met |
-| vswr3_mc_vgs | at most 5.5 | V | 1.8275 met | 1.8192 met | 1.7961 met | 1.8284 met | 1.6242 met | - not measured | 1.6371 met | 1.6532 met |
-| vswr3_mc_vds | at most 10.5 | V | 5.7647 met | 4.6532 met | 4.3941 met | 5.404 met | 4.4264 met | - not measured | 5.8224 met | 5.434 met |
-| vswr3_spur | at most -40 | dBc | -83.967 met | -86.699 met | -87.419 met | -87.85 met | -85.705 met | - not measured | -83.41 met | -86.671 met |
-| vswr10_oxide_thin | at most 1.95 | V | 1.8161 met | 1.8119 met | 1.821 met | 1.8594 met | 1.6672 met | 1.6852 met | 1.6836 met | 1.7997 met |
-| vswr10_mc_vgs | at most 5.5 | V | 1.8665 met | 1.8495 met | 1.8372 met | 1.8779 met | 1.6654 met | 1.6591 met | 1.6731 met | 1.7016 met |
-| vswr10_mc_vds | at most 10.5 | V | 5.942 met | 4.8038 met | 4.5392 met | 5.5967 met | 4.5738 met | 4.6947 met | 6.0088 met | 5.644 met |
-| vswr10_spur | at most -40 | dBc | -81.445 met | -75.313 met | -83.77 met | -83.632 met | -81.624 met | -84.537 met | -76.86 met | -80.494 met |
-| ring_decays | at most 0.1 |  | 3.4195e-08 met | 3.9272e-08 met | 7.4201e-08 met | 7.3675e-08 met | 9.6138e-08 met | 7.1134e-08 met | 4.9449e-08 met | 9.4949e-08 met |
+| det_error_settled | at most 2 | dB | 0.25281 met | 0.48677 met | 1.054 met | 0.99347 met | 1.0669 met | 0.54427 met | 0.2423 met | 1.005 met |
+| iq_backoff_code15 | at most 12 | mA | 5.0538 met | 5.395 met | 5.8285 met | 6.0092 met | 5.5892 met | 5.1547 met | 4.7831 met | 5.8262 met |
+| dac_steps | at most 0.5 | mA | 0.2602 met | 0.14507 met | 0.18421 met | 0.36376 met | 0.13699 met | 0.17878 met | 0.1386 met | 0.22246 met |
+| vswr3_oxide_thin | at most 1.95 | V | 1.7666 met | 1.7688 met | 1.7827 met | 1.8262 met | 1.626 met | - not measured | - not measured | 1.7679 met |
+| vswr3_mc_vgs | at most 5.5 | V | 1.8275 met | 1.8192 met | 1.7962 met | 1.8282 met | 1.6242 met | - not measured | - not measured | 1.6532 met |
+| vswr3_mc_vds | at most 10.5 | V | 5.7648 met | 4.6531 met | 4.3942 met | 5.4048 met | 4.426 met | - not measured | - not measured | 5.4343 met |
+| vswr3_spur | at most -40 | dBc | -85.18 met | -86.852 met | -86.844 met | -85.721 met | -86.256 met | - not measured | - not measured | -86.988 met |
+| vswr10_oxide_thin | at most 1.95 | V | 1.816 met | 1.8119 met | 1.8209 met | 1.859 met | 1.6674 met | 1.6845 met | - not measured | - not measured |
+| vswr10_mc_vgs | at most 5.5 | V | 1.8663 met | 1.8491 met | 1.8371 met | 1.8778 met | 1.6653 met | 1.6592 met | - not measured | - not measured |
+| vswr10_mc_vds | at most 10.5 | V | 5.9425 met | 4.8042 met | 4.5405 met | 5.5966 met | 4.5731 met | 4.6952 met | - not measured | - not measured |
+| vswr10_spur | at most -40 | dBc | -81.075 met | -75.42 met | -82.635 met | -82.387 met | -79.838 met | -82.438 met | - not measured | - not measured |
+| ring_decays | at most 0.1 |  | 3.5094e-08 met | 3.9589e-08 met | 6.9899e-08 met | 7.3868e-08 met | 9.2755e-08 met | 6.9615e-08 met | 5.154e-08 met | 9.4372e-08 met |
 
 Missed: pae_backoff at ss_85_3v0_rlo, pae_backoff at ss_85_3v6_rlo, pae_backoff at
-ff_85_3v6_rlo, oxide_thin_edges at ss_85_3v6_rlo, pae_backoff_margin at ss_m20_3v6_rhi,
-pae_backoff_margin at ss_85_3v0_rlo, pae_backoff_margin at ss_85_3v6_rlo, pae_backoff_margin at
-ff_85_3v0_rlo, pae_backoff_margin at ff_85_3v0_rhi, pae_backoff_margin at ff_85_3v6_rlo,
-mu_margin at ff_m20_3v6_rhi, mu_margin_cold_high_supply at ff_m20_3v6_rhi and backoff_settled at
-ss_m20_3v0_rlo.
+ff_85_3v6_rlo, oxide_thin_edges at ss_85_3v6_rlo, oxide_thin_en_rise at ss_85_3v6_rlo,
+pae_backoff_margin at ss_m20_3v6_rhi, pae_backoff_margin at ss_85_3v0_rlo, pae_backoff_margin at
+ss_85_3v6_rlo, pae_backoff_margin at ff_85_3v0_rlo, pae_backoff_margin at ff_85_3v0_rhi,
+pae_backoff_margin at ff_85_3v6_rlo, mu_margin at ff_m20_3v6_rhi, mu_margin_cold_high_supply at
+ff_m20_3v6_rhi and backoff_settled at ss_m20_3v0_rlo.
 
 Not measured, because a run of the row could not be decided (the target fails on these):
-vswr3_oxide_thin at ff_85_3v0_rhi, vswr3_mc_vgs at ff_85_3v0_rhi, vswr3_mc_vds at ff_85_3v0_rhi
-and vswr3_spur at ff_85_3v0_rhi.
+selftest_tt at ss_m20_3v6_rhi, selftest at ss_m20_3v6_rhi, vswr3_oxide_thin at ff_85_3v0_rhi,
+vswr3_oxide_thin at ff_m20_3v6_rhi, vswr3_mc_vgs at ff_85_3v0_rhi, vswr3_mc_vgs at
+ff_m20_3v6_rhi, vswr3_mc_vds at ff_85_3v0_rhi, vswr3_mc_vds at ff_m20_3v6_rhi, vswr3_spur at
+ff_85_3v0_rhi, vswr3_spur at ff_m20_3v6_rhi, vswr10_oxide_thin at ff_m20_3v6_rhi,
+vswr10_oxide_thin at ff_85_3v6_rlo, vswr10_mc_vgs at ff_m20_3v6_rhi, vswr10_mc_vgs at
+ff_85_3v6_rlo, vswr10_mc_vds at ff_m20_3v6_rhi, vswr10_mc_vds at ff_85_3v6_rlo, vswr10_spur at
+ff_m20_3v6_rhi and vswr10_spur at ff_85_3v6_rlo.
 
 signoff marks selftest_tt and selftest "on the schematic", because the whole-IP bench runs the
 sequencer as the kit's standard cells from their SPICE netlist; the five blocks are extracted
@@ -149,8 +153,9 @@ specification nor the project asks for them.
 The `at` settings of mu_robust_cold_high_supply and mu_margin_cold_high_supply replace the
 crossing's own vdd and vdd18.
 
-For vswr3_oxide_thin, vswr3_mc_vgs, vswr3_mc_vds, vswr3_spur, vswr10_oxide_thin, vswr10_mc_vgs,
-vswr10_mc_vds, vswr10_spur and ring_decays the cell is the worst over the row's `at` settings.
+For oxide_thin_en_rise, vswr3_oxide_thin, vswr3_mc_vgs, vswr3_mc_vds, vswr3_spur,
+vswr10_oxide_thin, vswr10_mc_vgs, vswr10_mc_vds, vswr10_spur and ring_decays the cell is the
+worst over the row's `at` settings.
 
 The detector and cmp benches ran at every crossing without a failed run, but every row they feed
 needs mismatch samples, so they add no row here.
@@ -158,8 +163,9 @@ needs mismatch samples, so they add no row here.
 Rows with mismatch samples are left out, because the runs have none: det_error, det_error_1db,
 selftest_mismatch, cmp_hysteresis_lo and cmp_hysteresis_hi.
 
-The rows of the benches that did not run here (flow, model, seqbench and seqreset) are left out:
-model_pout, seq_bench, seq_reset, flow_routed, flow_setup, flow_hold and model_det_law.
+The rows of the benches that did not run here (flow, model, seqbench, seqreset and seqwake) are
+left out: model_pout, seq_bench, seq_reset, flow_routed, flow_setup, flow_hold, seq_wake and
+model_det_law.
 
 ### Earlier runs
 

@@ -365,6 +365,18 @@ corners do not show:
 - **mu above 0.5 GHz is 1.037** at ff, -20 C, 3.6 V with high resistors (1.039 before MB's
   standby was halved, which raised the ss crossing but not this one).
 
+The second run, at 64efa61 with the EN-rise gate in bpa_bias and the enrise bench, moved
+back-off and full-mode PAE by at most 0.003 points and the thin oxide through the mode edges by
+at most 0.004 V at every crossing. Two things are new:
+
+- **The whole-IP self-test stopped** at ss, -20 C, 3.6 V with high resistors: ngspice gave up at
+  728 ns, as the back-off output rose after EN, with a time step too small at the bench's
+  reltol of 3e-3. A copy of the run at reltol 2.5e-3 ran through and read PASS with RESULT 111.
+  The bench keeps its tolerances, and the crossing stays in signoff/pending.
+- **Three more VSWR cases gave no figure**: 3:1 and 10:1 at ff, -20 C, 3.6 V with high
+  resistors and 10:1 at ff, 85 C, 3.6 V with low ones, each one load phase whose record creeps
+  by a few parts in 10^4 a window without converging. They stay in signoff/pending.
+
 ### Back-off PAE with one point of margin
 
 The project row pae_backoff_margin holds back-off PAE to 9%, one point over the specification,
