@@ -25,7 +25,7 @@ tester reads.
 
 ## Results over the corners
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone at commit 4d837cf, over tt
+Every figure below comes from one CI run of `.ci/run` on a clean clone at commit 4bf0597, over tt
 (3.3 V, 1.8 V, 27 C), ss_hot (3.0 V, 1.71 V, 85 C), ss_cold (3.0 V, 1.71 V, -20 C) and ff_cold
 (3.6 V, 1.89 V, -20 C). Source: the extracted netlists of the five drawn blocks (Magic,
 capacitance only, each transistor's fingers merged into one device, and the resistance of every
@@ -35,46 +35,47 @@ sequencer runs there as the kit's standard cells from their SPICE netlist. Each 
 at that corner; the detector figures are the worst of 16 mismatch samples at each corner, and
 the self-test also ran with 8 mismatch samples at tt. A dash is a corner that the row does not
 name. The last column is the worst over the eight crossings of the specification's range that
-`make crossings` ran at 07babbe (the same design, corner tables, Crossings), without mismatch.
+`make crossings` ran at 64efa61 (the same design, corner tables, Crossings), without mismatch.
 The back-off PAE note also counts `signoff sim backoff` at 588918d at 85 C and 3.6 V.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | crossings |
 |---|---|---|---|---|---|---|
 | full-mode output at 6 dBm available input, dBm | 17 min | 18.92 | 17.64 | 18.35 | 19.84 | 17.52 |
 | full-mode PAE, % | 25 min | 40.1 | 35.8 | 40.3 | 42.8 | 35.4 |
-| back-off PAE at 7 dBm output, % | 8 min | 8.90 | 8.32 | 10.15 | 8.74 | 6.95 (missed at 85 C and 3.6 V with tt, ss and ff devices, and at ss, 85 C, 3.0 V, low R) |
+| back-off PAE at 7 dBm output, % | 8 min | 8.89 | 8.32 | 10.15 | 8.74 | 6.95 (missed at 85 C and 3.6 V with tt, ss and ff devices, and at ss, 85 C, 3.0 V, low R) |
 | least mu, full mode, codes 0, 8 and 15, 0.1 to 6 GHz | 1.0 min | 1.0145 | 1.0145 | 1.0145 | 1.0145 | 1.0145 |
 | least mu, back-off | 1.0 min | 1.0146 | 1.0146 | 1.0146 | 1.0146 | 1.0146 |
-| settling after a mode edge, ns | 200 max | 62.9 | 88.1 | 74.7 | 54.7 | 82.3 |
-| detector error, 7 to 17 dBm, worst of 16 samples, dB | 2 max | 0.47 | 0.62 | 0.21 | 0.46 | - |
-| back-off quiescent current, mA | 12 max | 5.33 | - | - | - | 6.00 |
+| settling after a mode edge, ns | 200 max | 62.9 | 88.1 | 74.4 | 54.7 | 82.3 |
+| detector error, 7 to 17 dBm, worst of 16 samples, dB | 2 max | 0.49 | 0.67 | 0.22 | 0.46 | - |
+| back-off quiescent current, mA | 12 max | 5.34 | - | - | - | 6.01 |
 | thin-oxide stress at 6 dBm, V | 1.95 max | 1.69 | 1.75 | 1.68 | 1.61 | 1.77 |
 | thick-oxide Vgs, V | 5.5 max | 1.67 | 1.71 | 1.72 | 1.59 | 1.75 |
-| self-test PASS with RESULT 111 | 1 | 1 | - | - | - | 1 |
-| self-test at every corner | 1 | 1 | 1 | 1 | 1 | 1 |
+| self-test PASS with RESULT 111 | 1 | 1 | - | - | - | 1 (no figure at one) |
+| self-test at every corner | 1 | 1 | 1 | 1 | 1 | 1 (no figure at one) |
 | self-test with 8 mismatch samples | 1 | 1 | - | - | - | - |
 | small-signal gain, 1.88 to 1.93 GHz, dB (stretch) | 16 min | 19.56 | 18.23 | 20.55 | 20.68 | 16.65 |
-| detector error within 1 dB (stretch) | 1 max | 0.47 | 0.62 | 0.21 | 0.46 | - |
-| back-off PAE with one point of margin, % (project) | 9 min | 8.90 | 8.32 | 10.15 | 8.74 | 6.95 (missed at six) |
-| thin oxide through both mode edges and EN low, V (project) | 1.95 max | 1.82 | 1.79 | 1.70 | 1.79 | 1.99 (missed at one) |
+| detector error within 1 dB (stretch) | 1 max | 0.49 | 0.67 | 0.22 | 0.46 | - |
+| back-off PAE with one point of margin, % (project) | 9 min | 8.89 | 8.32 | 10.15 | 8.74 | 6.95 (missed at six) |
+| thin oxide through both mode edges and EN low, V (project) | 1.95 max | 1.81 | 1.79 | 1.70 | 1.79 | 1.99 (missed at one) |
+| thin oxide as EN rises in back-off with 6 and 7 dBm of drive on, V (project) | 1.95 max | 1.77 | 1.80 | 1.67 | 1.72 | 1.97 (missed at one) |
 | least mu, package at 0.5 and 1.5 times, link 1 ohm to open (project) | 1.0 min | 1.0145 | 1.0145 | 1.0145 | 1.0145 | 1.0145 |
 | the same from 0.5 to 6 GHz (project) | 1.05 min | 1.093 | 1.104 | 1.066 | 1.069 | 1.037 (missed at one) |
 | the same two at ss_cold with 3.6 V and 1.89 V (project) | 1.0 and 1.05 min | - | - | 1.0145 and 1.053 | - | - |
-| free-running ring at eight shorted-line lengths, late over early swing (project) | 0.1 max | - | - | 3.2e-8 | - | 9.6e-8 |
+| free-running ring at eight shorted-line lengths, late over early swing (project) | 0.1 max | - | - | 3.2e-8 | - | 9.4e-8 |
 | class-A step error, mA (project) | 0.5 max | 0.08 | 0.18 | 0.21 | 0.13 | 0.36 |
 | detector levels not yet settled, 200 ns levels (project) | 0 max | 0 | 0 | 0 | 0 | 0 |
 | detector error on the same levels, no mismatch, dB (project) | 2 max | 0.42 | 0.53 | 0.15 | 0.45 | 1.07 |
 
 Into a load mismatch (vswr bench, ff_cold, full mode at 6 dBm available input, eight load phases)
-the worst figures are (crossings: the worst over the eight, where one 3:1 load phase at ff,
-85 C, 3.0 V with high resistors gave no figure):
+the worst figures are (crossings: the worst over the eight, where one load phase gave no figure
+in four cases at three crossings, corner tables, Crossings):
 
 | row | limit | VSWR 3:1 | VSWR 10:1 | 3:1 and 10:1 at the crossings |
 |---|---|---|---|---|
 | thin-oxide stress, V | 1.95 max | 1.67 | 1.72 | 1.83 and 1.86 |
 | MC's Vgs, V | 5.5 max | 1.65 | 1.69 | 1.83 and 1.88 |
-| MC's Vds, V | 10.5 max | 5.76 | 5.91 | 5.82 and 6.01 |
-| largest line that is not a harmonic of 1.9 GHz, dBc | -40 max | -83.1 | -84.7 | -83.4 and -75.3 |
+| MC's Vds, V | 10.5 max | 5.76 | 5.91 | 5.76 and 5.94 |
+| largest line that is not a harmonic of 1.9 GHz, dBc | -40 max | -83.0 | -82.1 | -85.2 and -75.4 |
 
 The spur figures are the simulation's floor at the bench's 6 ps step, not lines. The stab bench
 also prints the least mu for every link value on each package (mu_PACKAGE_link_OHMS and, from
@@ -110,12 +111,13 @@ kit's stock OpenROAD flow with sky130_fd_sc_hd.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
-| model against transistors, full-mode output at 6 dBm, dB | 0.5 max | 0.001 | 0.0001 | 0.020 | 0.009 | CI at 4d837cf |
+| model against transistors, full-mode output at 6 dBm, dB | 0.5 max | 0.001 | 0.0002 | 0.020 | 0.009 | CI at 4bf0597 |
 | model's detector law against the fixed law, 7 to 17 dBm, dB (project) | 2 max | 0.37 | 0.48 | 0.24 | 0.41 | same |
 | sequencer outputs unknown after reset, Icarus | 0 max | 0 | - | - | - | same |
+| EN and MODE not following the pins with TEST low, from any power-up state, Icarus (project) | 0 max | 0 | - | - | - | same |
 | failures of the self-checking bench, Verilator with the model | 0 max | 0 | - | - | - | same |
 | route DRC and antenna violations, OpenROAD | 0 max | 0 | - | - | - | same |
-| worst setup slack, slow and fast corners, 5% derate, ns | 0 min | 4.40 | - | - | - | same |
+| worst setup slack, slow and fast corners, 5% derate, ns | 0 min | 4.34 | - | - | - | same |
 | worst hold slack, slow and fast corners, 5% derate, ns | 0 min | 0.145 | - | - | - | same |
 
 The model rows compare the model with the transistors of the table above (the five extracted

@@ -93,9 +93,9 @@ capacitors at the slow corners and low at the fast one.
 ## Electrical characteristics
 
 Every figure in this table comes from one CI run of `.ci/run` on a clean clone at commit
-4d837cf, on the application circuit below. Typical is tt; min and max are over the four
+4bf0597, on the application circuit below. Typical is tt; min and max are over the four
 corners. The crossings column is the worst figure over the eight crossings of the
-specification's range that `make crossings` ran at 07babbe, the same design, without mismatch
+specification's range that `make crossings` ran at 64efa61, the same design, without mismatch
 (corner tables, Crossings). The source column says what was simulated: "extracted, five blocks"
 is the extracted netlists of the five drawn blocks (capacitance only, with the resistance of the
 drawn gate feeds written in), and the self-test adds the sequencer as the kit's standard cells
@@ -108,40 +108,41 @@ self-test. Code 8, 1.9 GHz, unless stated.
 | output power, full mode | 6 dBm available input | 17.64 | 18.92 | 19.84 | 17.52 | dBm | extracted, five blocks |
 | power-added efficiency, full mode | 6 dBm available input, VDDPA and VDD18 | 35.8 | 40.1 | 42.8 | 35.4 | % | extracted, five blocks |
 | VDDPA current, full mode | 6 dBm available input | 50.1 | 55.7 | 59.8 | 48.0 to 59.6 | mA | extracted, five blocks |
-| VDD18 current, full mode | 6 dBm available input | 0.56 | 0.58 | 0.59 | 0.56 to 0.61 | mA | extracted, five blocks |
+| VDD18 current, full mode | 6 dBm available input | 0.57 | 0.59 | 0.60 | 0.57 to 0.62 | mA | extracted, five blocks |
 | small-signal gain, full mode | 1.88 to 1.93 GHz | 18.23 | 19.56 to 20.03 | 21.08 | 16.65 to 22.46 | dB | extracted, five blocks |
-| power-added efficiency, back-off | at 7 dBm output | 8.32 | 8.90 | 10.15 | 6.95 | % | extracted, five blocks |
+| power-added efficiency, back-off | at 7 dBm output | 8.32 | 8.89 | 10.15 | 6.95 | % | extracted, five blocks |
 | drive for 7 dBm, back-off | available input | -4.08 | -2.37 | 0.34 | -4.63 to 0.93 | dBm | extracted, five blocks |
 | output power, back-off | 6 dBm available input | 8.62 | 9.88 | 10.69 | 8.82 to 10.24 | dBm | extracted, five blocks |
-| quiescent current, back-off | no drive, VDDPA and VDD18, codes 8 and 15 | | 5.33 | | 6.00 | mA | extracted, five blocks |
+| quiescent current, back-off | no drive, VDDPA and VDD18, codes 8 and 15 | | 5.34 | | 6.01 | mA | extracted, five blocks |
 | least stability factor mu | 0.1 to 6 GHz, both modes, codes 0, 8 and 15, no drive | 1.0145 | 1.0145 | | 1.0145 | | extracted, five blocks |
 | least mu, package at 0.5 and 1.5 times, link 1 ohm to open | 0.1 to 6 GHz | 1.0145 | 1.0145 | | 1.0145 | | extracted, five blocks |
 | the same from 0.5 GHz | 0.5 to 6 GHz, with ss_cold at 3.6 V and 1.89 V | 1.053 | 1.093 | | 1.037 | | extracted, five blocks |
 | largest abs(S22) | 0.1 to 6 GHz, every package and link | | | 0.986 | 0.986 | | extracted, five blocks |
 | settling after a mode edge | output envelope within 0.5 dB, 6 dBm drive | 54.7 | 62.9 | 88.1 | 82.3 | ns | extracted, five blocks |
-| detector error | 7 to 17 dBm, by the fixed law below, with mismatch | | 0.47 | 0.62 | | dB | extracted, five blocks |
+| detector error | 7 to 17 dBm, by the fixed law below, with mismatch | | 0.49 | 0.67 | | dB | extracted, five blocks |
 | detector error, nominal devices | 7 to 17 dBm, both modes, 200 ns levels | 0.15 | 0.42 | 0.53 | 1.07 | dB | extracted, five blocks |
 | thin-oxide stress | largest abs(Vgs) or abs(Vgd), 6 dBm drive | 1.61 | 1.69 | 1.75 | 1.77 | V | extracted, five blocks |
-| thin-oxide stress through mode edges | both edges and EN low, 6 dBm drive | 1.70 | 1.82 | 1.82 | 1.99 | V | extracted, five blocks |
+| thin-oxide stress through mode and EN edges | both mode edges and EN low at 6 dBm drive, EN rising in back-off with 6 and 7 dBm of drive on | 1.70 | 1.81 | 1.81 | 1.99 | V | extracted, five blocks |
+| back-off output after EN rises | drive on, within 0.5 dB of its final value | 104 | 126 | 151 | 151 | ns | extracted, five blocks |
 | thick-oxide Vgs | 6 dBm drive | 1.59 | 1.67 | 1.72 | 1.75 | V | extracted, five blocks |
 | class-A step error | codes 1, 2, 4, 8 and 15 against 1 mA a step | | 0.08 | 0.21 | 0.36 | mA | extracted, five blocks |
 | comparator hysteresis, low and high | share of the threshold, with mismatch | | | 2.80 and 0.61 | | % | extracted, five blocks |
-| self-test | 6 dBm drive, every corner and 8 mismatch samples at tt | PASS, RESULT 111 | | | PASS, RESULT 111 | | extracted, five blocks, sequencer cells from SPICE |
+| self-test | 6 dBm drive, every corner and 8 mismatch samples at tt | PASS, RESULT 111 | | | PASS, RESULT 111 at seven, no figure at one | | extracted, five blocks, sequencer cells from SPICE |
 
 ### Load mismatch
 
 Full mode at 6 dBm available input into a lossless 50 ohm line that ends in a load of VSWR 3:1
 or 10:1, eight load phases 45 degrees apart, at ff_cold (same run; extracted, five blocks).
 Delivered power falls to 16.8 to 19.0 dBm at 3:1 and 12.0 to 15.5 dBm at 10:1. The crossings
-column is the worst over the eight crossings, where one 3:1 load phase at ff, 85 C, 3.0 V with
-high resistors gave no figure (its record did not converge).
+column is the worst over the eight crossings, where one load phase gave no figure in four cases
+at three crossings (its record did not converge; corner tables, Crossings).
 
 | parameter | limit | VSWR 3:1 | VSWR 10:1 | 3:1 and 10:1 at the crossings | unit |
 |---|---|---|---|---|---|
 | thin-oxide stress | 1.95 max | 1.67 | 1.72 | 1.83 and 1.86 | V |
 | MC's Vgs | 5.5 max | 1.65 | 1.69 | 1.83 and 1.88 | V |
-| MC's Vds | 10.5 max | 5.76 | 5.91 | 5.82 and 6.01 | V |
-| largest line that is not a harmonic of 1.9 GHz | -40 max | -83.1 | -84.7 | -83.4 and -75.3 | dBc |
+| MC's Vds | 10.5 max | 5.76 | 5.91 | 5.76 and 5.94 | V |
+| largest line that is not a harmonic of 1.9 GHz | -40 max | -83.0 | -82.1 | -85.2 and -75.4 | dBc |
 
 The specification's limits are 17 dBm, 25% and 8% at least for the output and efficiencies, mu
 of 1.0 at least, 200 ns of settling, 2 dB of detector error, 12 mA of back-off quiescent
@@ -153,8 +154,8 @@ including tt devices (7.61%) and ss devices with high resistors and capacitors (
 6.95% with ss devices and low ones. It also misses at ss, 85 C, 3.0 V with low resistors and
 capacitors (7.84%), and the project's 9% at tt, ss_hot and ff_cold.
 The thin oxide through the mode edges reaches 1.99 V at ss, 85 C, 3.6 V with low resistors, and
-mu from 0.5 GHz 1.037 at ff, -20 C, 3.6 V with high resistors. These lie outside the four
-corners except the 9% margin.
+1.97 V there once EN has risen in back-off with 7 dBm of drive, and mu from 0.5 GHz 1.037 at ff,
+-20 C, 3.6 V with high resistors. These lie outside the four corners except the 9% margin.
 
 ## Control
 
@@ -167,7 +168,9 @@ corners except the 9% margin.
 The code on BIAS[3:0] acts in full mode only; code 8 gives 12 mA of class-A current. The
 cascode biases stay up while VDDPA and IREF are present, so only the gate biases and the
 driver's current move on a mode edge. The output settles within 0.5 dB in under 90 ns after
-either edge.
+either edge. When EN rises in back-off, the driver's current waits until MA carries about
+0.5 mA, so that the stage's drain has left its idle level before the drive arrives, and the
+back-off output is within 0.5 dB after 104 to 151 ns.
 
 ## Self-test
 
@@ -326,7 +329,7 @@ Back-off PAE falls below zero at 10 dBm of drive, because back-off output satura
 ## Sequencer implementation
 
 rtl/bpa_seq.sv is synthesisable SystemVerilog. flow/run_flow.sh takes it through the kit's
-stock OpenROAD flow with sky130_fd_sc_hd on a 50 x 50 um die (core 39.6 x 38.1 um, 98 cells
+stock OpenROAD flow with sky130_fd_sc_hd on a 50 x 50 um die (core 39.6 x 38.1 um, 99 cells
 of which 21 are flip-flops), then times the routed design with OpenSTA at the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) corners, one at a time, with the flow's parasitics and a
 5% derate. The constraints time CLK at 13.824 MHz with 0.2 ns of setup and 0.05 ns of hold
@@ -338,10 +341,11 @@ that path is not timed.
 
 | figure | value | run |
 |---|---|---|
-| route DRC and antenna violations | 0 | `make typical` at b9fc1ca, flow bench |
-| worst setup slack, slow and fast | 4.40 ns (the 5 ns bound on the asynchronous inputs; the worst clocked path has 35.7 ns) | same |
+| route DRC and antenna violations | 0 | CI at 4bf0597, flow bench |
+| worst setup slack, slow and fast | 4.34 ns (the 5 ns bound on the asynchronous inputs) | same |
 | worst hold slack, slow and fast | 0.145 ns (fast corner) | same |
 | outputs unknown after reset, Icarus | 0 | same, seqreset bench |
+| EN and MODE not following the pins with TEST low, from any power-up state, 320 cases | 0 | same, seqwake bench |
 | failures of the self-checking bench against the model | 0 | same, seqbench bench |
 
 The self-checking bench runs the sequencer in Verilator through ngspice's d_cosim against the
