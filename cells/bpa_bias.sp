@@ -238,9 +238,9 @@ xbod_p1 bod_n rdy vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 xbod_p2 bod_n fd_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbod_n1 bod_n rdy bod_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbod_n2 bod_s fd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* class-A ready, one MA finger against 5 uA
-* rdy rises once MA carries about 0.5 mA, a quarter of its back-off current, at
-* any corner, because the finger follows vga as MA does.
+* class-A ready, one MA finger against about 6 uA
+* rdy rises once MA carries 0.63 to 0.74 mA over the corners, under a third of its
+* back-off current, because the finger follows vga as MA does.
 xrdy_rep rdy_n vga vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrdy_pull rdy_n pb18 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2.73 l=0.5 nf=1 ad=0.79 as=0.79 pd=6.3 ps=6.3
 xinv_rdy_p rdy rdy_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

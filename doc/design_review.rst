@@ -287,5 +287,5 @@ covers it.
      - EN rises in back-off with the drive on: the driver starts before MA pulls X down, and MB's
        Vgd reaches 1.98 V.
      - medium
-     - The driver waits for MA at 0.5 mA (a one-finger copy); the base leg speeds vga meanwhile.
+     - The driver waits for MA at 0.7 mA (a one-finger copy); the base leg speeds vga meanwhile.
      - row oxide_thin_en_rise in CI.

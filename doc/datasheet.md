@@ -169,7 +169,7 @@ The code on BIAS[3:0] acts in full mode only; code 8 gives 12 mA of class-A curr
 cascode biases stay up while VDDPA and IREF are present, so only the gate biases and the
 driver's current move on a mode edge. The output settles within 0.5 dB in under 90 ns after
 either edge. When EN rises in back-off, the driver's current waits until MA carries about
-0.5 mA, so that the stage's drain has left its idle level before the drive arrives, and the
+0.7 mA, so that the stage's drain has left its idle level before the drive arrives, and the
 back-off output is within 0.5 dB after 104 to 151 ns.
 
 ## Self-test

@@ -213,10 +213,10 @@ modestep on the tree of 6979d7d).
   25 ns of EN, while vga took over 100 ns to charge its 1 pF, gA and CcA from the 40 uA back-off
   leg, so gB swung below ground under a high X. The enrise bench read MB's Vgd at 1.977 V at tt
   (extracted) and 2.069 V at ss, 85 C, 3.6 V with high R and C (schematic bias). modestep starts
-  in full mode with EN high, so no bench raised EN with the drive on. The back-off driver leg now waits
-  for rdy, a one-finger copy of MA against 5 uA that rises once MA carries about 0.5 mA. With
-  the gate alone the output arrived 194 ns after the edge at tt and not within 300 ns at the
-  slow corners, against 164 ns at tt and 194 ns at ss_cold before (schematic bias). The DAC's
+  in full mode with EN high, so no bench raised EN with the drive on. The back-off driver leg
+  now waits for rdy, a one-finger copy of MA against about 6 uA that rises once MA carries 0.63
+  to 0.74 mA (DC sweep of vga at the four corners). With the gate alone the output arrived
+  194 ns after the edge at tt and not within 300 ns at the slow corners, against 164 ns at tt and 194 ns at ss_cold before (schematic bias). The DAC's
   base leg therefore joins the back-off leg until rdy, and the output now arrives after 104 to
   151 ns. EN rising reads 1.67 to 1.80 V at the four corners and 1.92 V at tt and at ss with
   high R and C, both at 85 C and 3.6 V, where the peak is the settled back-off swing at 7 dBm
