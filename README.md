@@ -139,7 +139,7 @@ of requirements.txt first and stops if a tool is missing:
 | command | what it does |
 |---|---|
 | `make typical` | builds the RTL, the GDS of the drawn blocks and their extracted netlists, runs every bench once at tt without mismatch samples, and ends with a table of each row, its limit, the figure, met or missed, and the figure's source (4 min 45 s on 8 cores from a clean clone before the vswr and osc benches were added; not timed since) |
-| `make check` | the test command that CI runs: the same build, then the pytest cases and `signoff run` on each configuration, with every corner, mismatch sample and planted fault (`.ci/run` took 2594 s on 8 cores from a clean clone at 4d837cf, over the 35 minutes that it aims at) |
+| `make check` | the test command that CI runs: the same build, then the pytest cases and `signoff run` on each configuration, with every corner, mismatch sample and planted fault (`.ci/run` took 2307 s on 8 cores from a clean clone at bda9978, over the 30 minutes that it aims at) |
 
 Other targets serve design work:
 

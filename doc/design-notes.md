@@ -721,6 +721,9 @@ full-mode output stayed 17.72 dBm, and at ss_cold mu_margin stayed 1.068 and 1.0
   and about 19,000 s of CPU on 8 cores, two thirds of it in the detector's 64 mismatch runs
   (about 96 s each) and the 12 whole-IP self-test runs (about 560 s each), and the detsettle
   bench added 1540 s. The run is CPU-bound, so a shorter CI needs fewer or shorter runs.
+- **CI took 2307 s at bda9978** with the enrise bench (eight runs of 300 ns after EN) and the
+  sequencer's wake test added, against 2594 s at 4d837cf. It is still over the 30 minutes that
+  CI aims at.
 - **`make check` runs the pytest cases and the three block configurations beside the
   amplifier's configuration** instead of before it.
 - **The flow failed under `make check`.** The calling make's jobserver flags reached ORFS through
